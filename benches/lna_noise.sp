@@ -1,0 +1,142 @@
+lna noise, ECG
+.include cells/bias_ref.spice
+.include cells/lna.spice
+.include cells/adc_driver.spice
+
+* The pseudo-resistors sit near 1e-15 S, so gmin must be far below that. Newton steps on those
+* nodes jitter by millivolts at this gmin, so vntol is relaxed to let the operating point close.
+.option gmin=1e-20 vntol=1e-2
+
+* SUPPLIES
+Vdd vdd 0 {vdd}
+Vref vref 0 {vref}
+
+* ECG CHAIN
+* The electrode resistors carry noisy=0, so only the amplifier is referred to the input.
+Xbias_ecg vdd 0 vref vcm_ecg vlna_ecg ib_lna_ecg ib_drv_ecg bias_ref
+Vsig_ecg sig_p_ecg 0 dc 0.3 ac 1 $ 300 mV electrode offset
+Relectrode_p_ecg sig_p_ecg inp_ecg 51k noisy=0
+Celectrode_p_ecg sig_p_ecg inp_ecg 47n
+Relectrode_n_ecg 0 inn_ecg 51k noisy=0
+Celectrode_n_ecg 0 inn_ecg 47n
+Xlna_ecg vdd 0 inp_ecg inn_ecg out_ecg vlna_ecg ib_lna_ecg 0 lna
+Xdriver_ecg vdd 0 out_ecg adc_ecg ib_drv_ecg adc_driver
+
+* STACK AND UNIT PROBES
+* A spare stack with both ends at the VLNA level gives the conductance whose 4kTG noise the
+* kit's junction model leaves out. A spare unit capacitor gives C1 at this corner.
+Vstack_a stack_a 0 dc {2*vref/3} ac 1
+Vstack_b stack_b 0 dc {2*vref/3}
+Xstack_probe stack_a stack_b lna_pseudores
+Vunit unit_top 0 dc 0 ac 1
+Xunit_probe unit_top 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+Btemperature temperature 0 v=temper
+
+.control
+set num_threads=1
+
+* OPERATING POINT
+* Below about 1e-16 S (the stacks at 0 C) Newton cannot close at this gmin, and ngspice then
+* falls back to a slow transient operating point that leaves the inputs far from VLNA. Cold runs
+* therefore start at the default gmin, and the check below retries there whenever the inputs
+* miss VLNA. The default only adds conductance across the stacks, so f_L is then an upper bound.
+set gmin_used = 1e-20
+if $temp < 20
+  set gmin_used = 1e-12
+  option gmin=1e-12
+end
+op
+if abs(v(xlna_ecg.amp_p) - v(vlna_ecg)) > 0.02
+  set gmin_used = 1e-12
+  option gmin=1e-12
+  op
+  if abs(v(xlna_ecg.amp_p) - v(vlna_ecg)) > 0.02
+    echo "operating point failed"
+    quit 1
+  end
+end
+
+let kelvin = v(temperature) + 273.15
+set kelvin = "$&kelvin"
+
+* SIMULATED NOISE
+noise v(out_ecg) vsig_ecg dec 20 0.7 250 1
+setplot noise2
+let simulated = inoise_total
+let pair = 0
+let pair = pair + inoise_total.m.xlna_ecg.xota.xmpair_p0.msky130_fd_pr__pfet_01v8_lvt^2
+let pair = pair + inoise_total.m.xlna_ecg.xota.xmpair_p1.msky130_fd_pr__pfet_01v8_lvt^2
+let pair = pair + inoise_total.m.xlna_ecg.xota.xmpair_p2.msky130_fd_pr__pfet_01v8_lvt^2
+let pair = pair + inoise_total.m.xlna_ecg.xota.xmpair_p3.msky130_fd_pr__pfet_01v8_lvt^2
+let pair = pair + inoise_total.m.xlna_ecg.xota.xmpair_n0.msky130_fd_pr__pfet_01v8_lvt^2
+let pair = pair + inoise_total.m.xlna_ecg.xota.xmpair_n1.msky130_fd_pr__pfet_01v8_lvt^2
+let pair = pair + inoise_total.m.xlna_ecg.xota.xmpair_n2.msky130_fd_pr__pfet_01v8_lvt^2
+let pair = pair + inoise_total.m.xlna_ecg.xota.xmpair_n3.msky130_fd_pr__pfet_01v8_lvt^2
+let sink = 0
+let sink = sink + inoise_total.m.xlna_ecg.xota.xmsink_p0a.msky130_fd_pr__nfet_01v8^2
+let sink = sink + inoise_total.m.xlna_ecg.xota.xmsink_p0b.msky130_fd_pr__nfet_01v8^2
+let sink = sink + inoise_total.m.xlna_ecg.xota.xmsink_p0c.msky130_fd_pr__nfet_01v8^2
+let sink = sink + inoise_total.m.xlna_ecg.xota.xmsink_n0a.msky130_fd_pr__nfet_01v8^2
+let sink = sink + inoise_total.m.xlna_ecg.xota.xmsink_n0b.msky130_fd_pr__nfet_01v8^2
+let sink = sink + inoise_total.m.xlna_ecg.xota.xmsink_n0c.msky130_fd_pr__nfet_01v8^2
+let sink = sink + inoise_total.m.xlna_ecg.xota.xmsink_switch_p0.msky130_fd_pr__nfet_01v8^2
+let sink = sink + inoise_total.m.xlna_ecg.xota.xmsink_switch_n0.msky130_fd_pr__nfet_01v8^2
+let sink = sink + inoise_total.m.xlna_ecg.xota.xmref_a.msky130_fd_pr__nfet_01v8^2
+let sink = sink + inoise_total.m.xlna_ecg.xota.xmref_b.msky130_fd_pr__nfet_01v8^2
+let sink = sink + inoise_total.m.xlna_ecg.xota.xmref_c.msky130_fd_pr__nfet_01v8^2
+let sink = sink + inoise_total.m.xlna_ecg.xota.xmref_switch.msky130_fd_pr__nfet_01v8^2
+let mirror = 0
+let mirror = mirror + inoise_total.m.xlna_ecg.xota.xmmirror_1.msky130_fd_pr__pfet_01v8_lvt^2
+let mirror = mirror + inoise_total.m.xlna_ecg.xota.xmmirror_2.msky130_fd_pr__pfet_01v8_lvt^2
+let mirror = mirror + inoise_total.m.xlna_ecg.xota.xmcasc_p1.msky130_fd_pr__pfet_01v8_lvt^2
+let mirror = mirror + inoise_total.m.xlna_ecg.xota.xmcasc_p2.msky130_fd_pr__pfet_01v8_lvt^2
+let pseudo = 0
+let pseudo = pseudo + inoise_total.m.xlna_ecg.xpseudo_n.xma1.msky130_fd_pr__pfet_01v8^2
+let pseudo = pseudo + inoise_total.m.xlna_ecg.xpseudo_n.xma2.msky130_fd_pr__pfet_01v8^2
+let pseudo = pseudo + inoise_total.m.xlna_ecg.xpseudo_n.xma3.msky130_fd_pr__pfet_01v8^2
+let pseudo = pseudo + inoise_total.m.xlna_ecg.xpseudo_n.xma4.msky130_fd_pr__pfet_01v8^2
+let pseudo = pseudo + inoise_total.m.xlna_ecg.xpseudo_n.xmb1.msky130_fd_pr__pfet_01v8^2
+let pseudo = pseudo + inoise_total.m.xlna_ecg.xpseudo_n.xmb2.msky130_fd_pr__pfet_01v8^2
+let pseudo = pseudo + inoise_total.m.xlna_ecg.xpseudo_n.xmb3.msky130_fd_pr__pfet_01v8^2
+let pseudo = pseudo + inoise_total.m.xlna_ecg.xpseudo_n.xmb4.msky130_fd_pr__pfet_01v8^2
+let pseudo = pseudo + inoise_total.m.xlna_ecg.xpseudo_p.xma1.msky130_fd_pr__pfet_01v8^2
+let pseudo = pseudo + inoise_total.m.xlna_ecg.xpseudo_p.xma2.msky130_fd_pr__pfet_01v8^2
+let pseudo = pseudo + inoise_total.m.xlna_ecg.xpseudo_p.xma3.msky130_fd_pr__pfet_01v8^2
+let pseudo = pseudo + inoise_total.m.xlna_ecg.xpseudo_p.xma4.msky130_fd_pr__pfet_01v8^2
+let pseudo = pseudo + inoise_total.m.xlna_ecg.xpseudo_p.xmb1.msky130_fd_pr__pfet_01v8^2
+let pseudo = pseudo + inoise_total.m.xlna_ecg.xpseudo_p.xmb2.msky130_fd_pr__pfet_01v8^2
+let pseudo = pseudo + inoise_total.m.xlna_ecg.xpseudo_p.xmb3.msky130_fd_pr__pfet_01v8^2
+let pseudo = pseudo + inoise_total.m.xlna_ecg.xpseudo_p.xmb4.msky130_fd_pr__pfet_01v8^2
+
+* JUNCTION NOISE, CALCULATED
+* Each stack's 4kTG current lands on an input node and is referred through C1, which gives
+* 4kTG / (2 pi f C1)^2 at the input. Integrated from 0.7 to 250 Hz, two stacks.
+ac lin 1 1e-3 1e-3
+let conductance = real(i(vstack_b))
+let capacitance = imag(-i(vunit)) / (2*pi*1e-3)
+let c1 = 100*capacitance
+let junction_sq = 2 * 4*1.380649e-23*$kelvin*abs(conductance) / (2*pi*c1)^2 * (1/0.7 - 1/250)
+
+* FIGURES
+let noise_uvrms = 1e6*sqrt(noise2.simulated^2 + junction_sq)
+let noise_sim_uvrms = 1e6*noise2.simulated
+let noise_pair_uvrms = 1e6*sqrt(noise2.pair)
+let noise_sink_uvrms = 1e6*sqrt(noise2.sink)
+let noise_mirror_uvrms = 1e6*sqrt(noise2.mirror)
+let noise_pseudo_uvrms = 1e6*sqrt(noise2.pseudo)
+let noise_junction_uvrms = 1e6*sqrt(junction_sq)
+let stack_gohm = 1e-9/abs(conductance)
+if noise_uvrms > 0
+  echo "noise_uvrms = $&noise_uvrms"
+  echo "noise_sim_uvrms = $&noise_sim_uvrms"
+  echo "noise_pair_uvrms = $&noise_pair_uvrms"
+  echo "noise_sink_uvrms = $&noise_sink_uvrms"
+  echo "noise_mirror_uvrms = $&noise_mirror_uvrms"
+  echo "noise_pseudo_uvrms = $&noise_pseudo_uvrms"
+  echo "noise_junction_uvrms = $&noise_junction_uvrms"
+  echo "* noise_junction_uvrms is calculated from the stack conductance ($&stack_gohm Gohm), not simulated"
+  echo "* operating point solved at gmin $gmin_used"
+end
+quit 0
+.endc
+.end

@@ -1,0 +1,92 @@
+# hopewell-afe
+
+hopewell-afe is a two-mode biopotential acquisition channel for a wearable patch chip on SKY130.
+A capacitively coupled LNA with a gain of 100 feeds a unity-gain driver and a 10-bit SAR ADC,
+from one 1.6 to 2.0 V rail that the conversion logic shares, over 0 to 70 C. The MODE pin
+selects ECG (0.7 to 250 Hz at 1 kS/s) or EMG (up to 2 kHz at 8 kS/s). The conversion clock and
+the ADC reference come from outside.
+
+```
+ INP --C1--+--[ lna_ota ]--+-- OUT --[ adc_driver ]-- ADC_IN --[ cdac ]-- TOP --[ comparator ]-- COMP
+ INN --C1--+  C2 || pseudo-R +  C_L(MODE)                          |                 |
+                                                      B[9:0], SAMPLE_*  <--[ sar_ctrl ]<-- CLK, RST_N
+ VREF --[ bias_ref ]-- VCM, VLNA, IB_LNA, IB_DRV                            D[9:0], VALID
+```
+
+One capacitive-feedback LNA serves both modes. MODE switches its load capacitor (10 pF in EMG,
+22 pF in ECG, the extra 12 pF parked at VLNA in EMG so a mode change moves little charge) and
+its bias (three more mirror legs in EMG), and its feedback resistance is two stacks of eight
+diode-connected pfet_01v8 with their wells tied to their own nodes.
+
+## Results
+
+RESULTS_TABLE
+
+## Blocks
+
+| cell | file | ports |
+|---|---|---|
+| bias_ref | cells/bias_ref.spice | VDD VSS VREF VCM VLNA IB_LNA IB_DRV |
+| lna | cells/lna.spice (lna_ota.spice, lna_pseudores.spice) | VDD VSS INP INN OUT VLNA IB MODE |
+| adc_driver | cells/adc_driver.spice | VDD VSS IN OUT IB |
+| cdac | cells/cdac.spice | VDD VSS VREF VCM IN TOP SAMPLE_TOP SAMPLE_IN B9 .. B0 |
+| comparator | cells/comparator.spice | VDD VSS INP INN CLK OUTP OUTN |
+| sar_ctrl | rtl/sar_ctrl.sv | CLK RST_N COMP SAMPLE_TOP SAMPLE_IN B[9:0] D[9:0] VALID |
+| hopewell_channel | cells/hopewell_channel.spice | the blocks wired together, for the channel bench |
+
+MODE is 0 for ECG and 1 for EMG. The ADC's transfer is D VREF = 1.2 VIN - 0.1 VREF, so its full
+scale is 0.1 to 1.1 V at the driver input with code 512 at VCM = 0.6 V. The controller runs a
+16-cycle frame (sampling in cycles 0 to 3, bits 9 to 0 in cycles 4 to 13, VALID in cycle 14),
+with every output moving on the falling edge of CLK. It is co-simulated in ngspice through
+d_cosim and Icarus (rtl/sar_ctrl_cosim.sv).
+
+Sizes come from gm/ID tables swept from the kit's models (`make gmid`, which writes
+sizing/tables/ from sizing/gmid_sweep.sp through sizing/gmid_table.py).
+
+## Using it
+
+The project needs `signoff`, the sign-off command installed on the design machines, together with
+ngspice 45 with d_cosim, Icarus Verilog, Yosys, OpenSTA and the sky130A kit under $PDK_ROOT.
+Only a run whose last line is SIGNOFF PASS is signed off. While rows stand in signoff/pending a
+whole run ends in SIGNOFF OPEN.
+
+Two commands do all the set-up they need:
+
+```
+make tone     # the channel tone at typical: reconstructed amplitude, gain and SNDR
+make test     # unit tests of the measurement code
+```
+
+Other targets: `make signoff` (the whole sign-off, as CI runs it), `make sim-BENCH CORNER=...`
+(one bench at one corner), `make gmin` (f_L with gmin moved a further decade at the hot corners),
+`make gmid`, `make rtl` and `make pending`.
+
+## Benches
+
+Every bench is a plain ngspice deck in benches/ that signoff runs at tt, ss_cold, ss_hot and
+ff_hot. The corners are 1.8 V and 27 C, 1.6 V and 0 C, 1.6 V and 70 C, and 2.0 V and 70 C, with
+resistors and capacitors high at ss and low at ff. VREF is 1.2 V at every corner.
+
+| bench | what it does |
+|---|---|
+| lna_ac | both modes through the electrode model (51 kohm and 47 nF, 300 mV offset) into the driver; gain at 20 Hz, f_H, f_L, OUT's DC level |
+| lna_noise | ECG, .noise integrated from 0.7 to 250 Hz with shares of pair, sinks, mirror and pseudo-resistors, plus the pseudo-resistors' junction noise calculated from each stack's conductance |
+| lna_stb | loop phase margin of each mode into the driver and C_L (Tian probe) |
+| psrr | 100 Hz on VDD to the driver output, over the LNA gain, both modes |
+| driver_stb | unity-gain phase margin into the sampling array and into the hold capacitor |
+| ref_startup | reference current settling after VDD rises from 0 V, fast and slow ramps |
+| adc_dc | sixteen levels at the driver input in alternating order at 16 kHz and 128 kHz CLK; endpoint-fit deviation, offset, gain error, driver offset |
+| channel | 1.5 mV tone at 187.5 Hz from the electrode model in EMG, 128 conversions, sine fit of the codes, power |
+| lna_gmin | f_L at gmin 1e-20 and 1e-21 S (run by `make gmin`, holds no row) |
+
+The sine fit, endpoint fit and power sum are in measure/, with tests in tests/. The channel's
+power is the transistors' VDD and VREF power averaged over the 128 judged conversions, plus the
+controller's power from OpenSTA on the synthesised netlist (build/rtl/sar_ctrl.synth.v) with the
+activity that the co-simulated controller dumped in the same run. The controller's share is an
+estimate and is printed on its own.
+
+## Design notes
+
+- doc/design_review.rst holds the review findings and what covers each.
+- doc/failures/ holds a short note for each design failure met, with its cause and fix.
+- signoff/pending lists every row, cell and fault that is not met or not built yet.
