@@ -20,7 +20,7 @@ covers it now. Where a finding is covered only by later work, the entry says so.
        of saturation and SNDR falls near 20 dB.
      - high
      - OUT rests at VLNA = 0.8 V, a second divider tap. The channel tone is 1.5 mV peak.
-     - lna_ac prints OUT's DC level in both modes (out_dc_v), and the channel bench runs at
+     - lna_ac prints OUT's DC level in both modes (out_dc_ecg_v and out_dc_emg_v), and the channel bench runs at
        every corner (channel_tone). The crossing run at ff, 70 C, 1.6 V is not built yet and is
        listed in signoff/pending.
    * - DR2
@@ -73,7 +73,8 @@ covers it now. Where a finding is covered only by later work, the entry says so.
      - None yet. The intended fix is a settle input that bypasses both stacks through
        low-leakage pfets, pulsed after power-up and contact, with a transient bench for the
        300 mV step and the f_L row kept with the bypass fitted.
-     - Not covered. Listed in signoff/pending as electrode_offset_recovery.
+     - Not covered. The lna_ac run puts f_L at 1.6 mHz at tt, a time constant near 100 s even
+       in linear operation. Listed in signoff/pending as electrode_offset_recovery.
    * - DR9
      - The VCM tap cannot absorb the array's sampling charge. A MOS divider with 0.2 V per
        segment has a subthreshold current that collapses at ss_cold, so the tap is megohms and
@@ -84,9 +85,9 @@ covers it now. Where a finding is covered only by later work, the entry says so.
        with VLNA's load hung behind 2 Mohm. adc_dc applies its levels in an order that alternates
        between distant levels, at both clock rates, and prints the largest VCM deviation at the
        fall of SAMPLE_TOP (vcm_error_lsb).
-     - adc_linearity at every corner at 128 kHz. vcm_error_lsb still exceeds 0.25 LSB after a
-       full-scale step between two samples, so the settling rule is listed in signoff/pending as
-       vcm_settling.
+     - adc_linearity at every corner at 128 kHz (0.8 LSB at ss_cold, where the 3 Mohm divider
+       first tried gave 6.0 LSB). vcm_error_lsb still exceeds 0.25 LSB after a large step between
+       two samples, so the settling rule is listed in signoff/pending as vcm_settling.
    * - DR10
      - In ECG mode TOP floats eight times longer than in EMG, so top-switch leakage that costs
        0.7 LSB at 128 kHz costs about 6 LSB at 16 kHz, and a DC test run only at the EMG rate

@@ -19,7 +19,11 @@ level at the start of a sampling phase, so the kicked frame is never judged, but
 reaches the judged one. With the 3 Mohm divider the 128 kHz endpoint deviation was 0.93 LSB at
 tt, 6.0 LSB at ss_cold and 4.0 LSB at ss_hot, against 0.8 to 1.0 LSB at 16 kHz.
 
-This is not fixed yet. A scratch run at ss_cold with the divider cut to 1.5 Mohm (VCM's source
-near 0.4 Mohm, about 0.8 uA from VREF) brought the 128 kHz deviation to 1.33 LSB and
-vcm_error_lsb from 134 to 35. Holding vcm_error_lsb under 0.25 LSB over every conversion,
-including those that follow a full-scale step, needs a buffer on VCM.
+A scratch run at ss_cold with the divider cut to 1.5 Mohm (VCM's source near 0.4 Mohm, about
+0.8 uA from VREF) brought the 128 kHz deviation to 1.33 LSB and vcm_error_lsb from 134 to 35.
+
+The divider is now 1 Mohm in all (VCM's source near 0.25 Mohm, 1.2 uA from VREF). In the whole
+sign-off run the 128 kHz deviation is 1.2 LSB at tt, 0.8 LSB at ss_cold, 1.2 LSB at ss_hot and
+1.33 LSB at ff_hot, and vcm_error_lsb is 2.5, 10.6, 8.4 and 2.3 LSB. Holding vcm_error_lsb under
+0.25 LSB over every conversion, including those that follow a large step, would need a buffer
+on VCM, so that rule stays open.

@@ -15,4 +15,5 @@ We replaced the segments with res_high_po (six equal segments, 3 Mohm in all). T
 come from matched devices, and the current varies only with the sheet resistance. The VCM tap
 reads 0.74 Mohm at tt and 0.80, 0.83 and 0.67 Mohm at ss_cold, ss_hot and ff_hot. The cost is
 power, since a resistor needs 0.2 V / I per segment where a diode in weak inversion needs only
-n kT/q / I for the same small-signal resistance.
+n kT/q / I for the same small-signal resistance. The divider was later cut to 1 Mohm in all
+for the DAC's sampling kick at 128 kHz (see the note on the VCM error).

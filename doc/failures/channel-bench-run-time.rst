@@ -1,0 +1,26 @@
+Channel bench run time
+======================
+
+The channel bench takes about 27 minutes a corner on one core (1644 s at tt and 1625 s at
+ff_hot in the whole sign-off run of 2026-12-24, with all four corners sharing eight cores). That
+is about 12.5 s for each of its 131 conversions, against a target of 10 minutes for the whole
+bench. The whole sign-off run then takes about 35 minutes, against an aim of 30.
+
+A count of the time points over the first frames showed where the time goes. About 180 points
+fall in each CLK cycle, nearly all within a few ns of the two edges, with a median step of 0.1 ns.
+The comparator's regeneration sets the rising edge, and the controller's outputs, the CDAC's
+drivers and the comparator's reset set the falling edge. Device evaluation is two thirds of the
+run, and the LNA's 97 transistors alone are 30 percent of it (a run with the LNA replaced by a
+resistor took 49 s where the full channel took 69 s).
+
+We tried five changes to the simulator's options on a nine-conversion copy of the deck:
+
+- reltol 1e-3 in place of 1e-4 ran 1.7 times faster, but moved single codes by up to 3 LSB,
+  which the 40 dB tone row cannot absorb, so it was dropped.
+- trtol 7 in place of 1 gave no gain, and the comparator then decided wrongly within 2 mV (see
+  the note on the comparator's time step).
+- method=gear gave no gain.
+- Looser chgtol and abstol gave no gain and moved codes by 1 to 2 LSB.
+- KLU gave about 5 percent. bypass=1 broke the conversion (every code read 1023).
+
+None is kept. The run time stays over target and is recorded in the README.

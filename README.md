@@ -20,7 +20,43 @@ diode-connected pfet_01v8 with their wells tied to their own nodes.
 
 ## Results
 
-RESULTS_TABLE
+All figures come from the whole sign-off run `signoff run signoff/hopewell.toml` of 2026-12-24
+on the schematics (no block is drawn yet), with estimated wire loads. The worst corner is the one
+nearest its limit. Rows still open are in signoff/pending.
+
+| row | limit | tt | worst (corner) | source |
+|---|---|---|---|---|
+| gain_ecg | 39.5 to 40.5 dB | 39.94 dB | 39.94 dB (ss_cold) | schematic |
+| gain_emg | 39.5 to 40.5 dB | 39.94 dB | 39.94 dB (ff_hot) | schematic |
+| band_high_ecg | at least 250 Hz | 424 Hz | 333 Hz (ss_cold) | schematic |
+| band_high_emg | at least 2000 Hz | 3086 Hz | 2402 Hz (ss_cold) | schematic |
+| band_low_ecg | at most 0.7 Hz | 0.0016 Hz | 0.186 Hz (ff_hot) | schematic |
+| band_low_emg | at most 0.7 Hz | 0.0016 Hz | 0.186 Hz (ff_hot) | schematic |
+| noise_ecg (stretch 4) | at most 6 uVrms | 2.85 uVrms | 3.09 uVrms (ss_hot) | schematic, with the junction share calculated |
+| supply_rejection (stretch 60) | at least 46 dB | 81.7 dB | 80.2 dB (ss_cold) | schematic |
+| adc_linearity, 16 kHz and 128 kHz | at most 2 LSB | 1.2 LSB | 1.87 LSB (ff_hot) | schematic |
+| adc_linearity_mismatch, 8 samples | at most 2 LSB | 1.67 LSB (sample 6) | | schematic |
+| adc_offset | reported | -4 LSB | -6.5 LSB (ff_hot) | schematic |
+| adc_gain_error | reported | -17.3 LSB | -19.6 LSB (ff_hot) | schematic |
+| channel_gain | 39.5 to 40.5 dB | 39.77 dB | tt only | schematic |
+| channel_tone | at least 40 dB | 50.0 dB | 48.4 dB (ff_hot) | schematic |
+| power_emg | at most 18 uW | 9.41 uW | tt only | schematic, controller share estimated |
+| lna_stability | at least 60 deg | 89.9 deg | 89.9 deg (ff_hot) | schematic |
+| driver_stability | at least 60 deg | 78.6 deg | 77.3 deg (ff_hot) | schematic |
+| reference_startup | at most 500 us | 204 us | 206 us (ss_cold) | schematic |
+| sndr_model, model_gain | | not built | | model |
+| logic_bench, logic_reset | | not built | | logic |
+| flow_violations, flow_setup_slack, flow_hold_slack | | not run | | flow |
+
+The power at tt is 7.67 uW from VDD, 1.49 uW from VREF and 0.25 uW for the controller, the last
+from OpenSTA with the tt library on the synthesised netlist and the activity of the same run. The
+channel tone reads 146.2 mV at the driver input for a 1.5 mV electrode tone. f_L moves by under
+1 percent when gmin is lowered a further decade (0.73 percent at tt, under 0.01 percent at ss_hot
+and ff_hot, doc/gmin_sweep.txt from `make gmin`).
+
+The channel bench takes about 27 minutes a corner on one core (1644 s at tt in that run), over
+the 10 minutes aimed at, and the whole run took 35 minutes on 8 cores. The attempts to shorten it
+are in doc/failures/channel-bench-run-time.rst.
 
 ## Blocks
 
@@ -53,7 +89,7 @@ whole run ends in SIGNOFF OPEN.
 Two commands do all the set-up they need:
 
 ```
-make tone     # the channel tone at typical: reconstructed amplitude, gain and SNDR
+make tone     # the channel tone at typical (about 27 minutes): amplitude, gain and SNDR
 make test     # unit tests of the measurement code
 ```
 
