@@ -55,7 +55,9 @@ covers it now. Where a finding is covered only by later work, the entry says so.
      - high
      - Stacks of eight minimum-diffusion devices. The LNA decks lower gmin.
      - band_low_ecg and band_low_emg at every corner. `make gmin` records f_L with gmin moved
-       a further decade at ff_hot and ss_hot.
+       from 1e-20 to 1e-21 S at tt, ss_hot and ff_hot (under 1 percent at each). At 0 C the
+       operating point does not solve at 1e-20 S, so ss_cold runs at 1e-12 S and its f_L is an
+       upper bound.
    * - DR7
      - The crossing list ran ff at 0 C, where the reference current is lowest, instead of ff at
        70 C and 1.6 V with low resistors.

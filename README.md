@@ -52,7 +52,10 @@ The power at tt is 7.67 uW from VDD, 1.49 uW from VREF and 0.25 uW for the contr
 from OpenSTA with the tt library on the synthesised netlist and the activity of the same run. The
 channel tone reads 146.2 mV at the driver input for a 1.5 mV electrode tone. f_L moves by under
 1 percent when gmin is lowered a further decade (0.73 percent at tt, under 0.01 percent at ss_hot
-and ff_hot, doc/gmin_sweep.txt from `make gmin`).
+and ff_hot, doc/gmin_sweep.txt from `make gmin`). At 0 C the LNA decks cannot solve their
+operating point at that gmin, so the ss_cold runs use 1e-12 S, which only adds conductance across
+the stacks. The ss_cold f_L of 0.085 Hz is therefore an upper bound
+(doc/failures/lna-operating-point-gmin.rst).
 
 The channel bench takes about 27 minutes a corner on one core (1644 s at tt in that run), over
 the 10 minutes aimed at, and the whole run took 35 minutes on 8 cores. The attempts to shorten it
