@@ -10,17 +10,18 @@ A count of the time points over the first frames showed where the time goes. Abo
 fall in each CLK cycle, nearly all within a few ns of the two edges, with a median step of 0.1 ns.
 The comparator's regeneration sets the rising edge, and the controller's outputs, the CDAC's
 drivers and the comparator's reset set the falling edge. Device evaluation is two thirds of the
-run, and the LNA's 97 transistors alone are 30 percent of it (a run with the LNA replaced by a
+run, and the LNA's 97 transistors alone cost 30 percent of the run time (a run with the LNA replaced by a
 resistor took 49 s where the full channel took 69 s).
 
 We tried five changes to the simulator's options on a nine-conversion copy of the deck:
 
 - reltol 1e-3 in place of 1e-4 ran 1.7 times faster, but moved single codes by up to 3 LSB,
   which the 40 dB tone row cannot absorb, so it was dropped.
-- trtol 7 in place of 1 gave no gain, and the comparator then decided wrongly within 2 mV (see
-  the note on the comparator's time step).
+- trtol 7 in place of 1 gave no gain here. The note on the comparator's time step records wrong
+  decisions within 2 mV at that setting, so trtol stays at 1.
 - method=gear gave no gain.
 - Looser chgtol and abstol gave no gain and moved codes by 1 to 2 LSB.
-- KLU gave about 5 percent. bypass=1 broke the conversion (every code read 1023).
+- KLU gave about 6 percent. bypass=1 broke the conversion (the first code read 1009 and every
+  later one 1023).
 
 None is kept. The run time stays over target and is recorded in the README.
