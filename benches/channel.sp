@@ -38,12 +38,13 @@ Cskin_n source_n inn 47n
 
 * MODE, CLOCK AND RESET
 Rmode vdd mode 10k
+Rsettle settle 0 10k
 Vclk clk_source 0 pulse(0 {vdd} {per/2} {edge} {edge} {per/2 - edge} {per})
 Rclk clk_source clk 100
 Vreset reset_n 0 pwl(0 0 {per/4} 0 {per/4 + edge} {vdd})
 
 * CHANNEL
-XCHAN vdd 0 vref inp inn mode clk sample_top sample_in b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 comp hopewell_channel
+XCHAN vdd 0 vref inp inn mode settle clk sample_top sample_in b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 comp hopewell_channel
 
 * SAR LOGIC
 Ain_bridge [clk reset_n comp] [clk_d reset_n_d comp_d] to_logic

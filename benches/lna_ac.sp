@@ -11,6 +11,7 @@ lna ac gain and band, both modes
 Vdd vdd 0 {vdd}
 Vref vref 0 {vref}
 Vemg mode_emg 0 {vdd}
+Rsettle settle 0 10k
 
 * ECG CHAIN
 Xbias_ecg vdd 0 vref vcm_ecg vlna_ecg ib_lna_ecg ib_drv_ecg bias_ref
@@ -19,7 +20,7 @@ Relectrode_p_ecg sig_p_ecg inp_ecg 51k
 Celectrode_p_ecg sig_p_ecg inp_ecg 47n
 Relectrode_n_ecg 0 inn_ecg 51k
 Celectrode_n_ecg 0 inn_ecg 47n
-Xlna_ecg vdd 0 inp_ecg inn_ecg out_ecg vlna_ecg ib_lna_ecg 0 lna
+Xlna_ecg vdd 0 inp_ecg inn_ecg out_ecg vlna_ecg ib_lna_ecg 0 settle lna
 Xdriver_ecg vdd 0 out_ecg adc_ecg ib_drv_ecg adc_driver
 
 * EMG CHAIN
@@ -29,7 +30,7 @@ Relectrode_p_emg sig_p_emg inp_emg 51k
 Celectrode_p_emg sig_p_emg inp_emg 47n
 Relectrode_n_emg 0 inn_emg 51k
 Celectrode_n_emg 0 inn_emg 47n
-Xlna_emg vdd 0 inp_emg inn_emg out_emg vlna_emg ib_lna_emg mode_emg lna
+Xlna_emg vdd 0 inp_emg inn_emg out_emg vlna_emg ib_lna_emg mode_emg settle lna
 Xdriver_emg vdd 0 out_emg adc_emg ib_drv_emg adc_driver
 
 .control

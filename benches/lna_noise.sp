@@ -10,6 +10,7 @@ lna noise, ECG
 * SUPPLIES
 Vdd vdd 0 {vdd}
 Vref vref 0 {vref}
+Rsettle settle 0 10k
 
 * ECG CHAIN
 * The electrode resistors carry noisy=0, so only the amplifier is referred to the input.
@@ -19,7 +20,7 @@ Relectrode_p_ecg sig_p_ecg inp_ecg 51k noisy=0
 Celectrode_p_ecg sig_p_ecg inp_ecg 47n
 Relectrode_n_ecg 0 inn_ecg 51k noisy=0
 Celectrode_n_ecg 0 inn_ecg 47n
-Xlna_ecg vdd 0 inp_ecg inn_ecg out_ecg vlna_ecg ib_lna_ecg 0 lna
+Xlna_ecg vdd 0 inp_ecg inn_ecg out_ecg vlna_ecg ib_lna_ecg 0 settle lna
 Xdriver_ecg vdd 0 out_ecg adc_ecg ib_drv_ecg adc_driver
 
 * STACK AND UNIT PROBES

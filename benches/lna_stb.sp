@@ -14,6 +14,7 @@ lna loop stability, both modes
 Vdd vdd 0 {vdd}
 Vref vref 0 {vref}
 Vemg mode_emg 0 {vdd}
+Rsettle settle 0 10k
 
 * ECG LOOP
 Xbias_ecg vdd 0 vref vcm_ecg vlna_ecg ib_lna_ecg ib_drv_ecg bias_ref
@@ -77,8 +78,8 @@ Xdriver_emg vdd 0 out_emg adc_emg ib_drv_emg adc_driver
 
 * CELL INSTANCES
 * The cell itself runs beside each loop, and its OUT level is compared with the rebuilt loop's.
-Xlna_ecg vdd 0 inp_ecg inn_ecg cell_out_ecg vlna_ecg ib_cell_ecg 0 lna
-Xlna_emg vdd 0 inp_emg inn_emg cell_out_emg vlna_emg ib_cell_emg mode_emg lna
+Xlna_ecg vdd 0 inp_ecg inn_ecg cell_out_ecg vlna_ecg ib_cell_ecg 0 settle lna
+Xlna_emg vdd 0 inp_emg inn_emg cell_out_emg vlna_emg ib_cell_emg mode_emg settle lna
 Xbias_cell_ecg vdd 0 vref vcm_cell_ecg vlna_cell_ecg ib_cell_ecg ib_drv_cell_ecg bias_ref
 Xbias_cell_emg vdd 0 vref vcm_cell_emg vlna_cell_emg ib_cell_emg ib_drv_cell_emg bias_ref
 

@@ -1,11 +1,11 @@
-.subckt hopewell_channel VDD VSS VREF INP INN MODE CLK SAMPLE_TOP SAMPLE_IN
+.subckt hopewell_channel VDD VSS VREF INP INN MODE SETTLE CLK SAMPLE_TOP SAMPLE_IN
 + B9 B8 B7 B6 B5 B4 B3 B2 B1 B0 COMP
 
 * REFERENCE AND BIAS
 XBIAS VDD VSS VREF VCM VLNA IB_LNA IB_DRV bias_ref
 
 * LNA
-XLNA VDD VSS INP INN OUT VLNA IB_LNA MODE lna
+XLNA VDD VSS INP INN OUT VLNA IB_LNA MODE SETTLE lna
 
 * ADC DRIVER
 XDRV VDD VSS OUT ADC_IN IB_DRV adc_driver

@@ -15,14 +15,28 @@ XC8 TOP BOT sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XC9 TOP BOT sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 .ends lna_c1_units10
 
-.subckt lna VDD VSS INP INN OUT VLNA IB MODE
+.subckt lna VDD VSS INP INN OUT VLNA IB MODE SETTLE
 
 * MODE INVERTER
 XMmode_p MODEB MODE VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMmode_n MODEB MODE VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
+* SETTLE INVERTER
+XMsettle_inv_p SETTLEB SETTLE VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMsettle_inv_n SETTLEB SETTLE VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* MODE GATE
+* While SETTLE is high the OTA runs with the ECG bias and load whatever MODE says, because the
+* EMG loop closed through the settle switches has too little phase margin.
+XMrun_nor_p1 run_nor MODEB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ MODE and not SETTLE
+XMrun_nor_p2 mode_run SETTLE run_nor VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMrun_nor_n1 mode_run MODEB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMrun_nor_n2 mode_run SETTLE VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMrun_inv_p mode_run_b mode_run VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMrun_inv_n mode_run_b mode_run VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
 * AMPLIFIER
-Xota VDD VSS amp_p amp_n OUT IB MODE MODEB lna_ota
+Xota VDD VSS amp_p amp_n OUT IB mode_run mode_run_b lna_ota
 
 * INPUT CAPACITORS
 * C1 is 100 separate units per side, so the gain ratio carries its own mismatch.
@@ -55,20 +69,34 @@ XC2p amp_p VLNA sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ matches the inverting sid
 Xpseudo_n OUT amp_n lna_pseudores
 Xpseudo_p VLNA amp_p lna_pseudores
 
+* SETTLE SWITCHES
+* Each path is a T, so no junction bridges C2 while SETTLE is low: the inner device's junction
+* leaks from the input node to the tee, which the hold device keeps at VLNA. All six are
+* pfet_01v8_lvt with the well on the tee. Their junctions then sit at zero bias and carry no DC
+* current into the input nodes, and the lvt junction conducts a fifth of the pfet_01v8 one.
+XMsettle_n_in amp_n SETTLEB tee_n tee_n sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ small, for junction noise and injection
+XMsettle_n_out tee_n SETTLEB OUT tee_n sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ path 23 kohm at ss_cold, pole 7 times the loop's unity gain
+XMsettle_n_hold tee_n SETTLE VLNA tee_n sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ carries only junction current
+XMsettle_p_in amp_p SETTLEB tee_p tee_p sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ matches the inverting side, so injection is common mode
+XMsettle_p_out tee_p SETTLEB VLNA tee_p sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMsettle_p_hold tee_p SETTLE VLNA tee_p sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 * LOAD
 XCload OUT VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 m=10 $ 10 pF, EMG
 XCload_ecg load_ecg VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 m=12 $ 12 pF more in ECG
 
 * LOAD SWITCHES
 * The ECG capacitor rests at VLNA in EMG, so a mode change moves little charge onto OUT.
-XMload_n load_ecg MODEB OUT VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ transmission gate, ECG
-XMload_p load_ecg MODE OUT VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMpark_n load_ecg MODE VLNA VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ transmission gate, EMG
-XMpark_p load_ecg MODEB VLNA VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMload_n load_ecg mode_run_b OUT VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ transmission gate, ECG
+XMload_p load_ecg mode_run OUT VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMpark_n load_ecg mode_run VLNA VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ transmission gate, EMG
+XMpark_p load_ecg mode_run_b VLNA VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * WIRE ESTIMATES
 Cwire_amp_p amp_p VSS 20f $ wire estimate
 Cwire_amp_n amp_n VSS 20f $ wire estimate
 Cwire_out OUT VSS 50f $ wire estimate
 Cwire_load load_ecg VSS 20f $ wire estimate
+Cwire_tee_n tee_n VSS 5f $ wire estimate
+Cwire_tee_p tee_p VSS 5f $ wire estimate
 .ends lna

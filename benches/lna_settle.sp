@@ -1,0 +1,136 @@
+lna recovery from a 300 mV electrode step with a 1 ms settle pulse, both modes
+.include cells/bias_ref.spice
+.include cells/lna.spice
+.include cells/adc_driver.spice
+
+* The pseudo-resistors sit near 1e-15 S, so gmin must be far below that. Newton steps on those
+* nodes jitter by millivolts at this gmin, so vntol is relaxed to let the operating point close.
+.option gmin=1e-20 vntol=1e-2
+
+* STIMULUS
+.param step_time=0.5m step_edge=10u step_v=0.3 pulse_width=1m logic_edge=100n
+
+* SUPPLIES
+Vdd vdd 0 {vdd}
+Vref vref 0 {vref}
+Vemg mode_emg 0 {vdd}
+
+* ELECTRODES
+* 51 kohm in parallel with 47 nF on each side, the step on the INP side.
+Vbody body 0 {vdd/2}
+Vstep electrode_p body pwl(0 0 {step_time} 0 {step_time + step_edge} {step_v})
+
+* SETTLE
+Vsettle settle_drive 0 pwl(0 0 {step_time} 0 {step_time + logic_edge} {vdd}
++ {step_time + pulse_width} {vdd} {step_time + pulse_width + logic_edge} 0)
+Rsettle settle_drive settle 10k
+Rsettle_free settle_free 0 10k
+
+* ECG CHAIN
+Xbias_ecg vdd 0 vref vcm_ecg vlna_ecg ib_lna_ecg ib_drv_ecg bias_ref
+Relectrode_p_ecg electrode_p inp_ecg 51k
+Celectrode_p_ecg electrode_p inp_ecg 47n
+Relectrode_n_ecg body inn_ecg 51k
+Celectrode_n_ecg body inn_ecg 47n
+Xlna_ecg vdd 0 inp_ecg inn_ecg out_ecg vlna_ecg ib_lna_ecg 0 settle lna
+Xdriver_ecg vdd 0 out_ecg adc_ecg ib_drv_ecg adc_driver
+
+* EMG CHAIN
+Xbias_emg vdd 0 vref vcm_emg vlna_emg ib_lna_emg ib_drv_emg bias_ref
+Relectrode_p_emg electrode_p inp_emg 51k
+Celectrode_p_emg electrode_p inp_emg 47n
+Relectrode_n_emg body inn_emg 51k
+Celectrode_n_emg body inn_emg 47n
+Xlna_emg vdd 0 inp_emg inn_emg out_emg vlna_emg ib_lna_emg mode_emg settle lna
+Xdriver_emg vdd 0 out_emg adc_emg ib_drv_emg adc_driver
+
+* EMG CHAIN WITHOUT THE PULSE
+Xbias_free vdd 0 vref vcm_free vlna_free ib_lna_free ib_drv_free bias_ref
+Relectrode_p_free electrode_p inp_free 51k
+Celectrode_p_free electrode_p inp_free 47n
+Relectrode_n_free body inn_free 51k
+Celectrode_n_free body inn_free 47n
+Xlna_free vdd 0 inp_free inn_free out_free vlna_free ib_lna_free mode_emg settle_free lna
+Xdriver_free vdd 0 out_free adc_free ib_drv_free adc_driver
+
+.control
+set num_threads=1
+save out_ecg out_emg out_free vlna_ecg vlna_emg vlna_free xlna_ecg.amp_p xlna_emg.amp_p xlna_free.amp_p
++ xlna_ecg.amp_n xlna_emg.amp_n xlna_free.amp_n
+
+* OPERATING POINT
+* Below about 1e-16 S (the stacks at 0 C) Newton cannot close at this gmin, and ngspice then
+* falls back to a slow transient operating point that leaves the inputs far from VLNA. Cold runs
+* therefore start at the default gmin, and the check below retries there whenever the inputs
+* miss VLNA.
+set gmin_used = 1e-20
+if $temp < 20
+  set gmin_used = 1e-12
+  option gmin=1e-12
+end
+op
+if abs(v(xlna_ecg.amp_p) - v(vlna_ecg)) > 0.02 or abs(v(xlna_emg.amp_p) - v(vlna_emg)) > 0.02
+  set gmin_used = 1e-12
+  option gmin=1e-12
+  op
+  if abs(v(xlna_ecg.amp_p) - v(vlna_ecg)) > 0.02 or abs(v(xlna_emg.amp_p) - v(vlna_emg)) > 0.02
+    echo "operating point failed"
+    quit 1
+  end
+end
+
+* STEP AND PULSE
+let tstop = 10m
+let tstep = 5u
+tran $&tstep $&tstop 0 $&tstep
+linearize
+
+* FIGURES
+* The rest level is VLNA plus the OTA's offset, taken before the step. OUT's own level there can
+* sit some millivolts away at tt, because the relaxed vntol leaves the stack nodes short of their
+* solution, so the offset is read across the OTA's inputs instead. The release offset is read
+* 1 ms after SETTLE falls, when the release transient has died out and the stacks have not yet
+* moved OUT.
+let step_time = 0.5m
+let read_time = 2.5m
+let sample = vector(length(time))
+let after_step = time ge step_time
+let final = length(time) - 1
+let rest_window = (time ge 0.3m) and (time lt step_time)
+foreach mode ecg emg
+  unlet out rest error outside last_outside settle_ms release_offset_mv
+  let out = v(out_{$mode})
+  let offset = v(xlna_{$mode}.amp_n) - v(xlna_{$mode}.amp_p)
+  let rest = mean((v(vlna_{$mode}) + offset) * rest_window) / mean(rest_window)
+  let before_mv = 1000 * (mean(out * rest_window) / mean(rest_window) - rest)
+  let error = abs(out - rest)
+  let outside = (error gt 0.01) * after_step
+  let last_outside = vecmax(outside * sample)
+  let read_index = floor((read_time - time[0]) / (time[1] - time[0]) + 0.5)
+  let release_offset_mv = 1000 * error[read_index]
+  if last_outside > 0 and last_outside < final
+    let settle_ms = 1000 * (time[last_outside + 1] - step_time)
+    echo "settle_ms = $&settle_ms"
+    echo "settle_{$mode}_ms = $&settle_ms"
+  else
+    echo "lna_settle: OUT of the $mode chain not back within 10 mV by the end of the run"
+  end
+  if mean(after_step) > 0
+    echo "release_offset_mv = $&release_offset_mv"
+    echo "release_offset_{$mode}_mv = $&release_offset_mv"
+    let rest_mv = 1000 * rest
+    echo "rest_{$mode}_mv = $&rest_mv"
+    echo "before_step_{$mode}_mv = $&before_mv"
+  end
+end
+
+unlet out rest offset
+let out = v(out_free)
+let offset = v(xlna_free.amp_n) - v(xlna_free.amp_p)
+let rest = mean((v(vlna_free) + offset) * rest_window) / mean(rest_window)
+let free_out_mv = 1000 * (out[final] - rest)
+echo "free_out_mv = $&free_out_mv"
+echo "* operating point solved at gmin $gmin_used"
+quit 0
+.endc
+.end
