@@ -23,12 +23,17 @@ Celectrode_n_ecg 0 inn_ecg 47n
 Xlna_ecg vdd 0 inp_ecg inn_ecg out_ecg vlna_ecg ib_lna_ecg 0 settle lna
 Xdriver_ecg vdd 0 out_ecg adc_ecg ib_drv_ecg adc_driver
 
-* STACK AND UNIT PROBES
+* STACK, SWITCH AND UNIT PROBES
 * A spare stack with both ends at the VLNA level gives the conductance whose 4kTG noise the
-* kit's junction model leaves out. A spare unit capacitor gives C1 at this corner.
+* kit's junction model leaves out. A spare inner settle switch, open and with the same size and
+* well as XMsettle_n_in and XMsettle_p_in, does the same for the switch junction that reaches
+* each input node. A spare unit capacitor gives C1 at this corner.
 Vstack_a stack_a 0 dc {2*vref/3} ac 1
 Vstack_b stack_b 0 dc {2*vref/3}
 Xstack_probe stack_a stack_b lna_pseudores
+Vswitch_a switch_a 0 dc {2*vref/3} ac 1
+Vswitch_b switch_b 0 dc {2*vref/3}
+XMswitch_probe switch_a vdd switch_b switch_b sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
 Vunit unit_top 0 dc 0 ac 1
 Xunit_probe unit_top 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 Btemperature temperature 0 v=temper
@@ -111,22 +116,27 @@ let pseudo = pseudo + inoise_total.m.xlna_ecg.xpseudo_p.xmb4.msky130_fd_pr__pfet
 
 * JUNCTION NOISE, CALCULATED
 * Each stack's 4kTG current lands on an input node and is referred through C1, which gives
-* 4kTG / (2 pi f C1)^2 at the input. Integrated from 0.7 to 250 Hz, two stacks.
+* 4kTG / (2 pi f C1)^2 at the input. Integrated from 0.7 to 250 Hz, two stacks and two
+* inner switches.
 ac lin 1 1e-3 1e-3
 let conductance = real(i(vstack_b))
+let switch_conductance = real(i(vswitch_b))
 let capacitance = imag(-i(vunit)) / (2*pi*1e-3)
 let c1 = 100*capacitance
 let junction_sq = 2 * 4*1.380649e-23*$kelvin*abs(conductance) / (2*pi*c1)^2 * (1/0.7 - 1/250)
+let switch_sq = 2 * 4*1.380649e-23*$kelvin*abs(switch_conductance) / (2*pi*c1)^2 * (1/0.7 - 1/250)
 
 * FIGURES
-let noise_uvrms = 1e6*sqrt(noise2.simulated^2 + junction_sq)
+let noise_uvrms = 1e6*sqrt(noise2.simulated^2 + junction_sq + switch_sq)
 let noise_sim_uvrms = 1e6*noise2.simulated
 let noise_pair_uvrms = 1e6*sqrt(noise2.pair)
 let noise_sink_uvrms = 1e6*sqrt(noise2.sink)
 let noise_mirror_uvrms = 1e6*sqrt(noise2.mirror)
 let noise_pseudo_uvrms = 1e6*sqrt(noise2.pseudo)
 let noise_junction_uvrms = 1e6*sqrt(junction_sq)
+let noise_switch_uvrms = 1e6*sqrt(switch_sq)
 let stack_gohm = 1e-9/abs(conductance)
+let switch_gohm = 1e-9/abs(switch_conductance)
 if noise_uvrms > 0
   echo "noise_uvrms = $&noise_uvrms"
   echo "noise_sim_uvrms = $&noise_sim_uvrms"
@@ -135,7 +145,9 @@ if noise_uvrms > 0
   echo "noise_mirror_uvrms = $&noise_mirror_uvrms"
   echo "noise_pseudo_uvrms = $&noise_pseudo_uvrms"
   echo "noise_junction_uvrms = $&noise_junction_uvrms"
+  echo "noise_switch_uvrms = $&noise_switch_uvrms"
   echo "* noise_junction_uvrms is calculated from the stack conductance ($&stack_gohm Gohm), not simulated"
+  echo "* noise_switch_uvrms is calculated from the open inner switch ($&switch_gohm Gohm), not simulated"
   echo "* operating point solved at gmin $gmin_used"
 end
 quit 0

@@ -55,8 +55,8 @@ Xdriver_free vdd 0 out_free adc_free ib_drv_free adc_driver
 
 .control
 set num_threads=1
-save out_ecg out_emg out_free vlna_ecg vlna_emg vlna_free xlna_ecg.amp_p xlna_emg.amp_p xlna_free.amp_p
-+ xlna_ecg.amp_n xlna_emg.amp_n xlna_free.amp_n
+save vdd out_ecg out_emg out_free vlna_ecg vlna_emg vlna_free xlna_ecg.amp_p xlna_emg.amp_p xlna_free.amp_p
++ xlna_ecg.amp_n xlna_emg.amp_n xlna_free.amp_n xlna_ecg.settle_switch xlna_emg.settle_switch
 
 * OPERATING POINT
 * Below about 1e-16 S (the stacks at 0 C) Newton cannot close at this gmin, and ngspice then
@@ -88,17 +88,18 @@ linearize
 * FIGURES
 * The rest level is VLNA plus the OTA's offset, taken before the step. OUT's own level there can
 * sit some millivolts away at tt, because the relaxed vntol leaves the stack nodes short of their
-* solution, so the offset is read across the OTA's inputs instead. The release offset is read
-* 1 ms after SETTLE falls, when the release transient has died out and the stacks have not yet
-* moved OUT.
+* solution, so the offset is read across the OTA's inputs instead. The switches open about
+* 0.5 ms after SETTLE falls. The release offset is read 2 ms after SETTLE falls, when the release
+* transient has died out and the stacks have not yet moved OUT, and only if the switches did open.
 let step_time = 0.5m
-let read_time = 2.5m
+let release_time = 1.5m
+let read_time = 3.5m
 let sample = vector(length(time))
 let after_step = time ge step_time
 let final = length(time) - 1
 let rest_window = (time ge 0.3m) and (time lt step_time)
 foreach mode ecg emg
-  unlet out rest error outside last_outside settle_ms release_offset_mv
+  unlet out rest error outside last_outside settle_ms release_offset_mv closed last_closed open_ms
   let out = v(out_{$mode})
   let offset = v(xlna_{$mode}.amp_n) - v(xlna_{$mode}.amp_p)
   let rest = mean((v(vlna_{$mode}) + offset) * rest_window) / mean(rest_window)
@@ -115,7 +116,11 @@ foreach mode ecg emg
   else
     echo "lna_settle: OUT of the $mode chain not back within 10 mV by the end of the run"
   end
-  if mean(after_step) > 0
+  let closed = (v(xlna_{$mode}.settle_switch) gt v(vdd)/2) * after_step
+  let last_closed = vecmax(closed * sample)
+  let open_ms = 1000 * (time[last_closed + 1] - release_time)
+  if last_closed > 0 and time[last_closed] < read_time
+    echo "switch_open_{$mode}_ms = $&open_ms"
     echo "release_offset_mv = $&release_offset_mv"
     echo "release_offset_{$mode}_mv = $&release_offset_mv"
     let rest_mv = 1000 * rest

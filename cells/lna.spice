@@ -21,19 +21,46 @@ XC9 TOP BOT sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XMmode_p MODEB MODE VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMmode_n MODEB MODE VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* SETTLE INVERTER
-XMsettle_inv_p SETTLEB SETTLE VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMsettle_inv_n SETTLEB SETTLE VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* SETTLE RELEASE DELAY
+* When SETTLE falls the bias returns to MODE at once, but the switches and the ECG load stay on
+* until a 10 nA ramp trips the inverter, about 0.5 ms later. A change from ECG to EMG bias
+* kicks the OTA's bias nodes, which take some 0.3 ms to recover, and once the switches are open
+* any change of offset reaches OUT times 101. The loop closed through the switches absorbs it
+* instead. While SETTLE is high the ramp is held low.
+XMdelay_source_a settle_ramp IB delay_1 VDD sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ five 50 nA units in series, 10 nA
+XMdelay_source_b delay_1 IB delay_2 VDD sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMdelay_source_c delay_2 IB delay_3 VDD sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMdelay_source_d delay_3 IB delay_4 VDD sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMdelay_source_e delay_4 IB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMdelay_reset settle_ramp SETTLE VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ overrides the snap device
+XCdelay settle_ramp VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=4 $ 7.3 pF, 0.5 ms at 10 nA
+XMdelay_inv_p settle_switch settle_ramp VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMdelay_inv_n settle_switch settle_ramp VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* MODE GATE
+* The switches must open with a fast edge, or their charge splits unevenly between the two
+* sides. Once the inverter trips, this device pulls the ramp to VDD. The reset device overrides it.
+XMdelay_snap settle_ramp settle_switch VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ edge near 0.2 us
+
+* SETTLE INVERTER
+XMsettle_inv_p settle_switch_b settle_switch VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMsettle_inv_n settle_switch_b settle_switch VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* MODE GATES
 * While SETTLE is high the OTA runs with the ECG bias and load whatever MODE says, because the
-* EMG loop closed through the settle switches has too little phase margin.
+* EMG loop closed through the settle switches has too little phase margin. The load follows the
+* delayed signal, so it stays at 22 pF until the switches open.
 XMrun_nor_p1 run_nor MODEB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ MODE and not SETTLE
 XMrun_nor_p2 mode_run SETTLE run_nor VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMrun_nor_n1 mode_run MODEB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMrun_nor_n2 mode_run SETTLE VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMrun_inv_p mode_run_b mode_run VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMrun_inv_n mode_run_b mode_run VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMrun_load_nor_p1 load_nor MODEB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ MODE and not the delayed SETTLE
+XMrun_load_nor_p2 load_run settle_switch load_nor VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMrun_load_nor_n1 load_run MODEB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMrun_load_nor_n2 load_run settle_switch VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMrun_load_inv_p load_run_b load_run VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMrun_load_inv_n load_run_b load_run VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * AMPLIFIER
 Xota VDD VSS amp_p amp_n OUT IB mode_run mode_run_b lna_ota
@@ -74,12 +101,12 @@ Xpseudo_p VLNA amp_p lna_pseudores
 * leaks from the input node to the tee, which the hold device keeps at VLNA. All six are
 * pfet_01v8_lvt with the well on the tee. Their junctions then sit at zero bias and carry no DC
 * current into the input nodes, and the lvt junction conducts a fifth of the pfet_01v8 one.
-XMsettle_n_in amp_n SETTLEB tee_n tee_n sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ small, for junction noise and injection
-XMsettle_n_out tee_n SETTLEB OUT tee_n sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ path 23 kohm at ss_cold, pole 7 times the loop's unity gain
-XMsettle_n_hold tee_n SETTLE VLNA tee_n sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ carries only junction current
-XMsettle_p_in amp_p SETTLEB tee_p tee_p sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ matches the inverting side, so injection is common mode
-XMsettle_p_out tee_p SETTLEB VLNA tee_p sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMsettle_p_hold tee_p SETTLE VLNA tee_p sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMsettle_n_in amp_n settle_switch_b tee_n tee_n sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ small, for junction noise and injection
+XMsettle_n_out tee_n settle_switch_b OUT tee_n sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ path 23 kohm at ss_cold, pole 7 times the loop's unity gain
+XMsettle_n_hold tee_n settle_switch VLNA tee_n sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ carries only junction current
+XMsettle_p_in amp_p settle_switch_b tee_p tee_p sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ matches the inverting side, so injection is common mode
+XMsettle_p_out tee_p settle_switch_b VLNA tee_p sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMsettle_p_hold tee_p settle_switch VLNA tee_p sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * LOAD
 XCload OUT VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 m=10 $ 10 pF, EMG
@@ -87,10 +114,10 @@ XCload_ecg load_ecg VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 m=12 $ 12 pF mo
 
 * LOAD SWITCHES
 * The ECG capacitor rests at VLNA in EMG, so a mode change moves little charge onto OUT.
-XMload_n load_ecg mode_run_b OUT VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ transmission gate, ECG
-XMload_p load_ecg mode_run OUT VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMpark_n load_ecg mode_run VLNA VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ transmission gate, EMG
-XMpark_p load_ecg mode_run_b VLNA VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMload_n load_ecg load_run_b OUT VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ transmission gate, ECG
+XMload_p load_ecg load_run OUT VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMpark_n load_ecg load_run VLNA VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ transmission gate, EMG
+XMpark_p load_ecg load_run_b VLNA VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * WIRE ESTIMATES
 Cwire_amp_p amp_p VSS 20f $ wire estimate
@@ -99,4 +126,5 @@ Cwire_out OUT VSS 50f $ wire estimate
 Cwire_load load_ecg VSS 20f $ wire estimate
 Cwire_tee_n tee_n VSS 5f $ wire estimate
 Cwire_tee_p tee_p VSS 5f $ wire estimate
+Cwire_ramp settle_ramp VSS 5f $ wire estimate
 .ends lna
