@@ -7,7 +7,7 @@ from pathlib import Path
 from measure.figures import FIGURE_LINE, MeasureError, to_number
 from measure.loop_break import broken_copy
 
-DECK = Path(os.environ.get("LNA_STB_DECK", "benches/lna_stb.sp"))
+DECK = Path("benches/lna_stb.sp")
 REQUIRED = ("phase_margin_deg", "settle_margin_deg")
 PRINTED = REQUIRED + ("pm_ecg_deg", "pm_emg_deg", "crossing_ecg_hz", "crossing_emg_hz",
                       "crossing_settle_hz", "out_settle_v")
