@@ -79,8 +79,8 @@ Rsource level drv_in 10k
 * ANALOG BLOCKS
 XBIAS vdd 0 vref vcm vlna ib_lna ib_drv bias_ref
 XDRV vdd 0 drv_in adc_in ib_drv adc_driver
-XDAC vdd 0 vref vcm adc_in top sample_top sample_in b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 cdac
-XCMP vdd 0 vcm top clk comp comp_b comparator
+XDAC vdd 0 vref vcm adc_in top top_ref sample_top sample_in b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 cdac
+XCMP vdd 0 top_ref top clk comp comp_b comparator
 Xlna_diode ib_lna ib_lna vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ stands in for the LNA bias input
 Cadc_in adc_in 0 60f   $ wire estimate, driver to array bottom switches
 Cvcm vcm 0 40f         $ wire estimate, divider tap to array and comparator
@@ -135,7 +135,7 @@ tran 20n $&tstop 0 5u
 let driver_offset_mv = (v(adc_in)[0] - v(drv_in)[0])*1000
 let vcm_rest = v(vcm)[0]
 
-shell rm -f adc_dc.txt
+shell rm -f adc_dc.txt adc_first.txt
 let missing = 0
 let vcm_worst = 0
 let rate = 0
@@ -143,6 +143,7 @@ while rate < 2
   let per = 1/fclk[rate]
   let start = base[rate]
   let clk_hz = fclk[rate]
+  let previous = levels[15]
 
   * VCM AT EVERY SAMPLE_TOP FALL
   let frame = 0
@@ -195,6 +196,28 @@ while rate < 2
         echo "code at $&clk_hz Hz, $&vin_v V: $&code_value, driver $&drv_final V"
       end
     end
+
+    * FIRST CONVERSION AFTER THE STEP
+    * At 128 kHz the frame that samples the new level is converted too, and the
+    * post script compares it with the settled code of the same level.
+    if change_cycle[rate] = 0
+      let first_frame = first[rate] + level*hold[rate]
+      let t_code = start + (16*first_frame + 15.5)*per
+      let t_from = start + (16*first_frame + 13.5)*per
+      let t_to = start + (16*first_frame + 14.5)*per
+      let t_valid = 0
+      meas tran t_valid when v(valid)=0.9 rise=1 from=$&t_from to=$&t_to
+      if t_valid = 0
+        echo "adc_dc: no first conversion in frame $&first_frame at $&clk_hz Hz"
+        let missing = missing + 1
+      else
+        meas tran code_read find v(code) at=$&t_code
+        let code_value = floor(code_read + 0.5)
+        let vin_before = previous
+        echo "$&clk_hz $&vin_before $&vin_v $&code_value" >> adc_first.txt
+      end
+    end
+    let previous = vin_v
     let level = level + 1
   end
   let rate = rate + 1

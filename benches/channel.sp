@@ -1,13 +1,13 @@
-channel: EMG tone from the electrode model through LNA, driver and SAR ADC, 128 conversions
+channel: EMG tone from the electrode model through LNA, driver and SAR ADC, 40 conversions
 .include $ROOT/cells/hopewell_channel.spice
 
 .option trtol=1
 
 * STIMULUS
-* 128 conversions at 8 kS/s hold exactly three periods of the tone.
-.param tone_v=1.5m tone_hz=187.5 offset_v=0.3 body_v=0.9
+* 40 conversions at 8 kS/s hold exactly one period of the tone.
+.param tone_v=1.5m tone_hz=200 offset_v=0.3 body_v=0.9
 .param fclk=128k edge=5n per={1/fclk} frame={16*per}
-.param skip=2 count=128
+.param skip=2 count=40
 .tran 20n {(skip + count + 1)*frame + per} 0 1u
 
 * PARAMETERS FOR THE CONTROL SECTION

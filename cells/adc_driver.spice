@@ -1,8 +1,8 @@
 .subckt adc_driver_core VDD VSS INP INN OUT IB
 
 * TAIL
-XMB IB IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gm/ID 16, one tenth of the tail
-XMT tail IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=10 $ 1 uA, VDsat 0.12 V
+XMB IB IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gm/ID 16, one fifteenth of the tail
+XMT tail IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=15 $ 1.5 uA, the array settles after a 0.9 V step at ss_cold
 
 * INPUT PAIR
 * The wells go to VDD, not to the tail. Body effect then raises VSG at low input, which keeps

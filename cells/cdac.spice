@@ -48,8 +48,8 @@ XMIP BITB BIT VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd
 XMIN BITB BIT VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42    $ minimum
 
 * clocked inverter from VREF, open while sampling
-XMRP BOT CONV_B REFP VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ 2.5 pF MSB settles within 0.5 us
-XMRB REFP BITB VREF VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum
+XMRP BOT CONV_B REFP VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ same resistance as the VSS path
+XMRB REFP BITB VREF VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ same resistance as the VSS path
 XMGN BOT CONV GNDN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42    $ minimum
 XMGB GNDN BITB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42    $ minimum
 .ends cdac_switch
@@ -59,7 +59,7 @@ XMP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 
 XMN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ minimum
 .ends cdac_inv
 
-.subckt cdac VDD VSS VREF VCM IN TOP SAMPLE_TOP SAMPLE_IN B9 B8 B7 B6 B5 B4 B3 B2 B1 B0
+.subckt cdac VDD VSS VREF VCM IN TOP TOP_REF SAMPLE_TOP SAMPLE_IN B9 B8 B7 B6 B5 B4 B3 B2 B1 B0
 
 * PHASES
 * Tracking starts after the delayed copy of SAMPLE_IN rises and conversion
@@ -82,8 +82,25 @@ X5 VDD VSS STB STOP cdac_inv
 
 * TOP SWITCH
 * Both terminals stay at 0.1 V or more, so the off switch sits at negative
-* VGS. TOP drifts by less than 40 uV per ms at ff_hot while it floats.
+* VGS. TOP drifts by about 0.14 mV per ms at ff_hot while it floats.
 XMTOP TOP STOP VCM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ long, low leakage and injection
+
+* COMPARATOR REFERENCE
+* TOP_REF samples VCM through a copy of the top switch on the same STOP, onto a copy of the
+* top plate's capacitance made of the same units. The comparator then sees TOP against the
+* VCM of the same instant, whatever VCM does after the release, and the switch's injection,
+* its leakage and the comparator's kickback move both inputs alike.
+XMREF TOP_REF STOP VCM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ copy of XMTOP
+XCR1 TOP_REF VSS cdac_units256
+XCR2 TOP_REF VSS cdac_units256
+XCR3 TOP_REF VSS cdac_units256
+XCR4 TOP_REF VSS cdac_units256
+XCR5 TOP_REF VSS cdac_units64
+XCR6 TOP_REF VSS cdac_units64
+XCR7 TOP_REF VSS cdac_units64
+XCR8 TOP_REF VSS cdac_units4
+XCR9 TOP_REF VSS cdac_units4
+XCR10 TOP_REF VSS cdac_units4   $ 1228 units, as on TOP
 
 * BINARY ARRAY
 XC9A TOP BOT9 cdac_units256
@@ -123,6 +140,7 @@ XSLO VDD VSS VREF IN BOTLO CONV CONV_B SAMP SAMP_B VSS cdac_switch
 
 * WIRING
 CTOP TOP VSS 150f      $ wire estimate, top plate routing
+CTOP_REF TOP_REF VSS 150f   $ wire estimate, routed beside TOP
 CB9 BOT9 VSS 60f       $ wire estimate
 CB8 BOT8 VSS 30f       $ wire estimate
 CB7 BOT7 VSS 15f       $ wire estimate

@@ -11,8 +11,8 @@ XLNA VDD VSS INP INN OUT VLNA IB_LNA MODE lna
 XDRV VDD VSS OUT ADC_IN IB_DRV adc_driver
 
 * SAR ADC
-XDAC VDD VSS VREF VCM ADC_IN TOP SAMPLE_TOP SAMPLE_IN B9 B8 B7 B6 B5 B4 B3 B2 B1 B0 cdac
-XCMP VDD VSS VCM TOP CLK COMP COMP_B comparator
+XDAC VDD VSS VREF VCM ADC_IN TOP TOP_REF SAMPLE_TOP SAMPLE_IN B9 B8 B7 B6 B5 B4 B3 B2 B1 B0 cdac
+XCMP VDD VSS TOP_REF TOP CLK COMP COMP_B comparator
 
 * WIRING
 COUT OUT VSS 30f        $ wire estimate, LNA to driver

@@ -8,6 +8,7 @@ from . import endpoint
 from .figures import MeasureError, print_figure, read_table
 
 LEVELS = 16
+LARGE_STEP_V = 0.5
 
 
 def figures(rows, vref):
@@ -24,8 +25,30 @@ def figures(rows, vref):
     return results
 
 
+def first_error(rows, first_rows):
+    """Worst code difference between the first conversion after a large step and the settled one."""
+    settled = {(clk, vin): code for clk, vin, code in rows}
+    clocks = {clk for clk, _, _, _ in first_rows}
+    if len(clocks) != 1:
+        raise MeasureError(f"first conversions at {len(clocks)} clock rates, one expected")
+    if len(first_rows) != LEVELS:
+        raise MeasureError(f"{len(first_rows)} first conversions, {LEVELS} expected")
+    worst = None
+    for clk, before, vin, code in first_rows:
+        if abs(vin - before) < LARGE_STEP_V:
+            continue
+        if (clk, vin) not in settled:
+            raise MeasureError(f"no settled code at {vin:g} V, {clk:g} Hz")
+        error = abs(code - settled[(clk, vin)])
+        worst = error if worst is None else max(worst, error)
+    if worst is None:
+        raise MeasureError(f"no step of {LARGE_STEP_V:g} V or more")
+    return float(worst)
+
+
 def main(folder, vref):
     rows = read_table(Path(folder) / "adc_dc.txt", 3, min_rows=LEVELS)
+    first_rows = read_table(Path(folder) / "adc_first.txt", 4, min_rows=LEVELS)
     results = figures(rows, vref)
     for clk, result in results.items():
         print_figure("inl_lsb", result["inl_lsb"])
@@ -33,6 +56,7 @@ def main(folder, vref):
     for result in results.values():
         print_figure("offset_lsb", result["offset_lsb"])
         print_figure("gain_error_lsb", result["gain_error_lsb"])
+    print_figure("first_error_lsb", first_error(rows, first_rows))
 
 
 if __name__ == "__main__":

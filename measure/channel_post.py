@@ -17,6 +17,11 @@ def tone_figures(stimulus, codes):
     skip, count = int(stimulus["skip"]), int(stimulus["count"])
     if len(codes) < skip + count:
         raise MeasureError(f"{len(codes)} conversions, {skip + count} needed")
+
+    # a fit over a fraction of a period would let the offset trade against the tone
+    periods = count * stimulus["tone_hz"] / stimulus["sample_hz"]
+    if periods < 1 or abs(periods - round(periods)) > 1e-6:
+        raise MeasureError(f"{count} conversions hold {periods:g} tone periods, a whole number is needed")
     judged = [code for _, code in codes[skip:skip + count]]
     result = sinefit.fit(judged, stimulus["tone_hz"], stimulus["sample_hz"])
 

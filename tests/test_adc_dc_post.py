@@ -31,3 +31,64 @@ def test_missing_level_fails():
 def test_no_rows_fail():
     with pytest.raises(MeasureError):
         adc_dc_post.figures([], 1.2)
+
+
+SEQUENCE = [0.15, 1.05, 0.21, 0.99, 0.27, 0.93, 0.33, 0.87, 0.39, 0.81, 0.45, 0.75, 0.51, 0.69, 0.57, 0.63]
+
+
+def first_rows(errors=None, clk=128000):
+    errors = errors or {}
+    settled = dict((vin, code) for _, vin, code in rows(clk))
+    table = []
+    before = SEQUENCE[-1]
+    for vin in SEQUENCE:
+        level = float(min(LEVELS, key=lambda value: abs(value - vin)))
+        table.append([clk, before, level, settled[level] + errors.get(vin, 0)])
+        before = level
+    return table
+
+
+def test_first_error_known_answer():
+    table = first_rows({1.05: -3})
+    assert adc_dc_post.first_error(rows(128000), table) == pytest.approx(3)
+
+
+def test_first_error_takes_the_worst_in_either_order():
+    assert adc_dc_post.first_error(rows(128000), first_rows({1.05: 2, 0.21: -1})) == pytest.approx(2)
+    assert adc_dc_post.first_error(rows(128000), first_rows({1.05: 1, 0.21: -2})) == pytest.approx(2)
+
+
+def test_first_error_ignores_small_steps():
+    # 0.63 follows 0.57, a step of 60 mV
+    assert adc_dc_post.first_error(rows(128000), first_rows({0.63: 5})) == pytest.approx(0)
+
+
+def test_first_error_missing_step_fails():
+    with pytest.raises(MeasureError):
+        adc_dc_post.first_error(rows(128000), first_rows()[:-1])
+
+
+def test_first_error_without_settled_code_fails():
+    with pytest.raises(MeasureError):
+        adc_dc_post.first_error(rows(128000)[2:], first_rows())
+
+
+def test_first_error_of_another_rate_fails():
+    with pytest.raises(MeasureError):
+        adc_dc_post.first_error(rows(128000), first_rows(clk=16000)[:8] + first_rows()[8:])
+
+
+def test_first_error_garbled_file_fails(tmp_path):
+    (tmp_path / "adc_dc.txt").write_text("\n".join(" ".join(str(x) for x in row) for row in rows(16000) + rows(128000)))
+    table = first_rows()
+    lines = [" ".join(str(x) for x in row) for row in table]
+    lines[3] = lines[3].replace(str(table[3][3]), "nan")
+    (tmp_path / "adc_first.txt").write_text("\n".join(lines))
+    with pytest.raises(MeasureError):
+        adc_dc_post.main(tmp_path, 1.2)
+
+
+def test_first_error_missing_file_fails(tmp_path):
+    (tmp_path / "adc_dc.txt").write_text("\n".join(" ".join(str(x) for x in row) for row in rows(16000) + rows(128000)))
+    with pytest.raises(MeasureError):
+        adc_dc_post.main(tmp_path, 1.2)

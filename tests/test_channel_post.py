@@ -18,11 +18,11 @@ def stimulus(**changes):
     return values
 
 
-def codes_for(gain, count=132):
+def codes_for(gain, count=132, tone_hz=187.5):
     # codes of a tone of gain times 1.5 mV at the driver input, rounded as the ADC does
     amplitude_codes = gain * 1.5e-3 * 1.2 * 1024 / 1.2
     n = np.arange(count)
-    return [[1000.0 * k, round(512 + amplitude_codes * math.sin(2 * math.pi * 187.5 * k / 8000))] for k in n]
+    return [[1000.0 * k, round(512 + amplitude_codes * math.sin(2 * math.pi * tone_hz * k / 8000))] for k in n]
 
 
 def test_gain_of_forty_db():
@@ -34,6 +34,21 @@ def test_gain_of_forty_db():
 def test_gain_tracks_amplitude_not_doubled():
     figures = channel_post.tone_figures(stimulus(), codes_for(50))
     assert figures["gain_db"] == pytest.approx(20 * math.log10(50), abs=0.05)
+
+
+def test_one_period_of_forty_conversions():
+    figures = channel_post.tone_figures(stimulus(tone_hz=200, skip=2, count=40), codes_for(100, 42, 200))
+    assert figures["gain_db"] == pytest.approx(40, abs=0.05)
+    assert figures["sndr_db"] > 45
+    halved = channel_post.tone_figures(stimulus(tone_hz=200, skip=2, count=40), codes_for(50, 42, 200))
+    assert halved["gain_db"] == pytest.approx(20 * math.log10(50), abs=0.1)
+
+
+@pytest.mark.parametrize("count", [30, 50, 20])
+def test_part_of_a_period_fails(count):
+    # 200 Hz at 8 kS/s repeats every 40 conversions
+    with pytest.raises(MeasureError):
+        channel_post.tone_figures(stimulus(tone_hz=200, skip=2, count=count), codes_for(100, 60, 200))
 
 
 def test_too_few_codes_fail():
