@@ -80,8 +80,12 @@ if abs(v(xlna_ecg.amp_p) - v(vlna_ecg)) > 0.02 or abs(v(xlna_emg.amp_p) - v(vlna
 end
 
 * STEP AND PULSE
-let tstop = 10m
-let tstep = 5u
+* While SETTLE is high C1 loads the electrode as 21 pF to ground, so INP first falls 134 uV short
+* of the step and creeps up through 51 kohm with the electrode's 2.4 ms time constant, which OUT
+* repeats times 100 after release. The run therefore lasts 25 ms, ten such time constants after
+* release, so that OUT's final level is seen.
+let tstop = 25m
+let tstep = 10u
 tran $&tstep $&tstop 0 $&tstep
 linearize
 
@@ -89,11 +93,10 @@ linearize
 * The rest level is VLNA plus the OTA's offset, taken before the step. OUT's own level there can
 * sit some millivolts away at tt, because the relaxed vntol leaves the stack nodes short of their
 * solution, so the offset is read across the OTA's inputs instead. The switches open about
-* 0.5 ms after SETTLE falls. The release offset is read 2 ms after SETTLE falls, when the release
-* transient has died out and the stacks have not yet moved OUT, and only if the switches did open.
+* 1.2 ms after SETTLE falls. The release offset is read 0.1 ms after they open, when the release
+* transient has died out and little of the electrode's creep has arrived.
 let step_time = 0.5m
 let release_time = 1.5m
-let read_time = 3.5m
 let sample = vector(length(time))
 let after_step = time ge step_time
 let final = length(time) - 1
@@ -107,8 +110,6 @@ foreach mode ecg emg
   let error = abs(out - rest)
   let outside = (error gt 0.01) * after_step
   let last_outside = vecmax(outside * sample)
-  let read_index = floor((read_time - time[0]) / (time[1] - time[0]) + 0.5)
-  let release_offset_mv = 1000 * error[read_index]
   if last_outside > 0 and last_outside < final
     let settle_ms = 1000 * (time[last_outside + 1] - step_time)
     echo "settle_ms = $&settle_ms"
@@ -119,8 +120,12 @@ foreach mode ecg emg
   let closed = (v(xlna_{$mode}.settle_switch) gt v(vdd)/2) * after_step
   let last_closed = vecmax(closed * sample)
   let open_ms = 1000 * (time[last_closed + 1] - release_time)
-  if last_closed > 0 and time[last_closed] < read_time
+  let read_index = last_closed + 1 + floor(0.1m / (time[1] - time[0]) + 0.5)
+  let final_mv = 1000 * (out[final] - rest)
+  if last_closed > 0 and read_index < final and open_ms > 0
+    let release_offset_mv = 1000 * error[read_index]
     echo "switch_open_{$mode}_ms = $&open_ms"
+    echo "final_{$mode}_mv = $&final_mv"
     echo "release_offset_mv = $&release_offset_mv"
     echo "release_offset_{$mode}_mv = $&release_offset_mv"
     let rest_mv = 1000 * rest

@@ -23,23 +23,24 @@ XMmode_n MODEB MODE VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.14
 
 * SETTLE RELEASE DELAY
 * When SETTLE falls the bias returns to MODE at once, but the switches and the ECG load stay on
-* until a 10 nA ramp trips the inverter, about 0.5 ms later. A change from ECG to EMG bias
-* kicks the OTA's bias nodes, which take some 0.3 ms to recover, and once the switches are open
-* any change of offset reaches OUT times 101. The loop closed through the switches absorbs it
-* instead. While SETTLE is high the ramp is held low.
-XMdelay_source_a settle_ramp IB delay_1 VDD sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ five 50 nA units in series, 10 nA
-XMdelay_source_b delay_1 IB delay_2 VDD sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMdelay_source_c delay_2 IB delay_3 VDD sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMdelay_source_d delay_3 IB delay_4 VDD sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMdelay_source_e delay_4 IB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* until a 4 nA ramp trips the inverter, about 1.2 ms later. The OTA needs some 0.3 ms to
+* recover from a change from ECG to EMG bias, and once the switches are open any change of its
+* offset reaches OUT times 101. The loop closed through the switches absorbs it instead. The
+* longer hold also lets the electrode's own 2.4 ms recovery, which C1 loads while the switches
+* are on, finish before they open. While SETTLE is high the ramp is held low.
+XMdelay_source_a settle_ramp IB delay_1 VDD sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 4 nA, five long devices in series
+XMdelay_source_b delay_1 IB delay_2 VDD sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMdelay_source_c delay_2 IB delay_3 VDD sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMdelay_source_d delay_3 IB delay_4 VDD sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMdelay_source_e delay_4 IB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMdelay_reset settle_ramp SETTLE VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ overrides the snap device
-XCdelay settle_ramp VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=4 $ 7.3 pF, 0.5 ms at 10 nA
+XCdelay settle_ramp VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=4 $ 7.3 pF
 XMdelay_inv_p settle_switch settle_ramp VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMdelay_inv_n settle_switch settle_ramp VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * The switches must open with a fast edge, or their charge splits unevenly between the two
 * sides. Once the inverter trips, this device pulls the ramp to VDD. The reset device overrides it.
-XMdelay_snap settle_ramp settle_switch VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ edge near 0.2 us
+XMdelay_snap settle_ramp settle_switch VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pulls up in well under a microsecond
 
 * SETTLE INVERTER
 XMsettle_inv_p settle_switch_b settle_switch VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -97,12 +98,12 @@ Xpseudo_n OUT amp_n lna_pseudores
 Xpseudo_p VLNA amp_p lna_pseudores
 
 * SETTLE SWITCHES
-* Each path is a T, so no junction bridges C2 while SETTLE is low: the inner device's junction
-* leaks from the input node to the tee, which the hold device keeps at VLNA. All six are
+* Each path is a T, so no junction bridges C2 while the switches are open. The inner device's
+* junction leaks from the input node to the tee, which the hold device keeps at VLNA. All six are
 * pfet_01v8_lvt with the well on the tee. Their junctions then sit at zero bias and carry no DC
 * current into the input nodes, and the lvt junction conducts a fifth of the pfet_01v8 one.
 XMsettle_n_in amp_n settle_switch_b tee_n tee_n sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ small, for junction noise and injection
-XMsettle_n_out tee_n settle_switch_b OUT tee_n sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ path 23 kohm at ss_cold, pole 7 times the loop's unity gain
+XMsettle_n_out tee_n settle_switch_b OUT tee_n sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ path 23 kohm at ss_cold, pole near 330 kHz
 XMsettle_n_hold tee_n settle_switch VLNA tee_n sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ carries only junction current
 XMsettle_p_in amp_p settle_switch_b tee_p tee_p sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ matches the inverting side, so injection is common mode
 XMsettle_p_out tee_p settle_switch_b VLNA tee_p sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58

@@ -72,11 +72,14 @@ covers it now. Where a finding is covered only by later work, the entry says so.
        stacks of several Tohm that takes tens of seconds or more, while every bench starts from
        an operating point with C1 already charged.
      - high
-     - None yet. The intended fix is a settle input that bypasses both stacks through
-       low-leakage pfets, pulsed after power-up and contact, with a transient bench for the
-       300 mV step and the f_L row kept with the bypass fitted.
-     - Not covered. The lna_ac run puts f_L at 1.6 mHz at tt, a time constant near 100 s even
-       in linear operation. Listed in signoff/pending as electrode_offset_recovery.
+     - The SETTLE pin closes a T of pfet_01v8_lvt switches across each stack, with the tee held
+       at VLNA while SETTLE is low, so no junction bridges C2. While SETTLE is high the OTA runs
+       with the ECG bias and the 22 pF load. On release the bias returns to MODE first and the
+       switches open about 1.2 ms later.
+     - lna_settle at every corner, both modes (settle_time at most 5 ms, settle_release_offset at
+       most 5 mV), lna_stb with SETTLE high (settle_stability at least 60 deg), and the band,
+       noise and supply rows with the switches fitted and open. lna_noise adds the inner
+       switches' junction noise beside the stacks'.
    * - DR9
      - The VCM tap cannot absorb the array's sampling charge. A MOS divider with 0.2 V per
        segment has a subthreshold current that collapses at ss_cold, so the tap is megohms and

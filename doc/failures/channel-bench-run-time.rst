@@ -25,3 +25,9 @@ We tried five changes to the simulator's options on a nine-conversion copy of th
   later one 1023).
 
 None is kept. The run time stays over target and is recorded in the README.
+
+The bench now judges 40 conversions at 8 kS/s of a 200 Hz tone, exactly one period, after the
+same two settling frames. The post script refuses a count that does not hold a whole number of
+tone periods. At tt the run took 434 s of wall time with three other runs sharing the machine,
+and it read the same gain (39.78 dB) and power (9.52 uW) as the 128-conversion run on the same
+schematic.

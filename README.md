@@ -66,7 +66,7 @@ are in doc/failures/channel-bench-run-time.rst.
 | cell | file | ports |
 |---|---|---|
 | bias_ref | cells/bias_ref.spice | VDD VSS VREF VCM VLNA IB_LNA IB_DRV |
-| lna | cells/lna.spice (lna_ota.spice, lna_pseudores.spice) | VDD VSS INP INN OUT VLNA IB MODE |
+| lna | cells/lna.spice (lna_ota.spice, lna_pseudores.spice) | VDD VSS INP INN OUT VLNA IB MODE SETTLE |
 | adc_driver | cells/adc_driver.spice | VDD VSS IN OUT IB |
 | cdac | cells/cdac.spice | VDD VSS VREF VCM IN TOP SAMPLE_TOP SAMPLE_IN B9 .. B0 |
 | comparator | cells/comparator.spice | VDD VSS INP INN CLK OUTP OUTN |
@@ -78,6 +78,11 @@ scale is 0.1 to 1.1 V at the driver input with code 512 at VCM = 0.6 V. The cont
 16-cycle frame (sampling in cycles 0 to 3, bits 9 to 0 in cycles 4 to 13, VALID in cycle 14),
 with every output moving on the falling edge of CLK. It is co-simulated in ngspice through
 d_cosim and Icarus (rtl/sar_ctrl_cosim.sv).
+
+SETTLE is active high and comes from the host, which asserts it for 1 ms after power-up, after
+electrode contact and after a MODE change. It closes switches across both pseudo-resistor stacks
+and runs the OTA with the ECG bias and load. When it falls, the bias returns to MODE at once and
+the switches open about 1.2 ms later.
 
 Sizes come from gm/ID tables swept from the kit's models (`make gmid`, which writes
 sizing/tables/ from sizing/gmid_sweep.sp through sizing/gmid_table.py).
@@ -109,8 +114,9 @@ resistors and capacitors high at ss and low at ff. VREF is 1.2 V at every corner
 | bench | what it does |
 |---|---|
 | lna_ac | both modes through the electrode model (51 kohm and 47 nF, 300 mV offset) into the driver; gain at 20 Hz, f_H, f_L, OUT's DC level |
-| lna_noise | ECG, .noise integrated from 0.7 to 250 Hz with shares of pair, sinks, mirror and pseudo-resistors, plus the pseudo-resistors' junction noise calculated from each stack's conductance |
-| lna_stb | loop phase margin of each mode into the driver and C_L (Tian probe) |
+| lna_noise | ECG, .noise integrated from 0.7 to 250 Hz with shares of pair, sinks, mirror and pseudo-resistors, plus the junction noise of the pseudo-resistors and of the inner settle switches, calculated from their conductance |
+| lna_stb | loop phase margin of each mode into the driver and C_L (Tian probe), and with SETTLE high; the margin in the window after release is printed with no row |
+| lna_settle | 300 mV electrode step with a 1 ms SETTLE pulse in both modes: time until OUT is back within 10 mV of its rest level for good, offset 0.1 ms after the switches open, OUT's level at 25 ms, and OUT at 25 ms in EMG without the pulse |
 | psrr | 100 Hz on VDD to the driver output, over the LNA gain, both modes |
 | driver_stb | unity-gain phase margin into the sampling array and into the hold capacitor |
 | ref_startup | reference current settling after VDD rises from 0 V, fast and slow ramps |
