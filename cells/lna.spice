@@ -66,9 +66,4 @@ XMload_p load_ecg MODE OUT VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58
 XMpark_n load_ecg MODE VLNA VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ transmission gate, EMG
 XMpark_p load_ecg MODEB VLNA VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* WIRE ESTIMATES
-Cwire_amp_p amp_p VSS 20f $ wire estimate
-Cwire_amp_n amp_n VSS 20f $ wire estimate
-Cwire_out OUT VSS 50f $ wire estimate
-Cwire_load load_ecg VSS 20f $ wire estimate
 .ends lna

@@ -98,9 +98,4 @@ XMcasc_p2 OUT VBP2 mirror_2 VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=5 ad=0.435 a
 XMmirror_1 mirror_1 mirror_in VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ gm/ID 10 at 0.2 uA, flicker
 XMmirror_2 mirror_2 mirror_in VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ gm/ID 10 at 0.2 uA, flicker
 
-* WIRE ESTIMATES
-Cwire_tail TAIL VSS 20f $ wire estimate
-Cwire_fold_p fold_p VSS 10f $ wire estimate
-Cwire_fold_n fold_n VSS 10f $ wire estimate
-Cwire_mirror mirror_in VSS 5f $ wire estimate
 .ends lna_ota
