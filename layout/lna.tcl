@@ -187,7 +187,7 @@ proc channel {} {
 row 0
 foreach leg {0 1 2 3} {
     mos nfet_01v8 0.5 20 3 7 [list fold_p "" "" sink_p${leg}_3] VBN1 VSS
-    mos nfet_01v8 2 0.5 1 1 [list sink_p${leg}_3 VSS] [expr {$leg == 0 ? "VDD" : "MODE"}] VSS
+    mos nfet_01v8 2 0.5 1 1 [list sink_p${leg}_3 VSS] [expr {$leg == 0 ? "VDD" : "mode_run"}] VSS
 }
 channel
 
@@ -195,7 +195,7 @@ channel
 row 0
 foreach leg {0 1 2 3} {
     mos nfet_01v8 0.5 20 3 7 [list fold_n "" "" sink_n${leg}_3] VBN1 VSS
-    mos nfet_01v8 2 0.5 1 1 [list sink_n${leg}_3 VSS] [expr {$leg == 0 ? "VDD" : "MODE"}] VSS
+    mos nfet_01v8 2 0.5 1 1 [list sink_n${leg}_3 VSS] [expr {$leg == 0 ? "VDD" : "mode_run"}] VSS
 }
 channel
 
@@ -209,12 +209,21 @@ mos nfet_01v8 4 20 1 1 {mirror_in fold_p} VBN2 VSS
 mos nfet_01v8 4 20 1 1 {OUT fold_n} VBN2 VSS
 channel
 
-# NMOS cascode bias diode, mode inverter, load switches
+# NMOS cascode bias diode, mode and settle logic, load switches
 row 0
 mos nfet_01v8 0.5 20 8 1 {VBN2 "" "" "" "" "" "" "" VSS} VBN2 VSS
 mos nfet_01v8 0.5 0.5 1 1 {MODEB VSS} MODE VSS
-mos nfet_01v8 1 0.5 1 1 {load_ecg VLNA} MODE VSS
-mos nfet_01v8 1 0.5 1 1 {load_ecg OUT} MODEB VSS
+mos nfet_01v8 4 0.5 1 1 {settle_ramp VSS} SETTLE VSS
+mos nfet_01v8 0.5 0.5 1 1 {settle_switch VSS} settle_ramp VSS
+mos nfet_01v8 0.5 0.5 1 1 {settle_switch_b VSS} settle_switch VSS
+mos nfet_01v8 0.5 0.5 1 1 {mode_run VSS} MODEB VSS
+mos nfet_01v8 0.5 0.5 1 1 {mode_run VSS} SETTLE VSS
+mos nfet_01v8 0.5 0.5 1 1 {mode_run_b VSS} mode_run VSS
+mos nfet_01v8 0.5 0.5 1 1 {load_run VSS} MODEB VSS
+mos nfet_01v8 0.5 0.5 1 1 {load_run VSS} settle_switch VSS
+mos nfet_01v8 0.5 0.5 1 1 {load_run_b VSS} load_run VSS
+mos nfet_01v8 1 0.5 1 1 {load_ecg VLNA} load_run VSS
+mos nfet_01v8 1 0.5 1 1 {load_ecg OUT} load_run_b VSS
 channel
 
 # input pair: two rows of four, p n n p over n p p n, with a dummy at each end
@@ -249,22 +258,36 @@ mos pfet_01v8 2 8 1 1 {VBN1 VDD} IB VDD
 mos pfet_01v8 2 8 1 1 {VBN2 VDD} IB VDD
 mos pfet_01v8 2 0.5 1 1 {TAIL tail_leg0} VSS VDD
 foreach leg {1 2 3} {
-    mos pfet_01v8 2 0.5 1 1 [list TAIL tail_leg$leg] MODEB VDD
+    mos pfet_01v8 2 0.5 1 1 [list TAIL tail_leg$leg] mode_run_b VDD
 }
 mos pfet_01v8 1 0.5 1 1 {MODEB VDD} MODE VDD
-mos pfet_01v8 2 0.5 1 1 {load_ecg VLNA} MODEB VDD
+mos pfet_01v8 2 0.5 1 1 {load_ecg VLNA} load_run_b VDD
 mos pfet_01v8_lvt 0.42 20 1 1 {vbp2_1 VDD} VBP2 VDD
 mos pfet_01v8_lvt 0.42 20 1 1 {VBP2 vbp2_1} VBP2 vbp2_1
 mos pfet_01v8_lvt 8 8 1 1 {mirror_1 VDD} mirror_in VDD
 mos pfet_01v8_lvt 8 8 1 1 {mirror_2 VDD} mirror_in VDD
 mos pfet_01v8_lvt 1.5 5 1 1 {mirror_in mirror_1} VBP2 VDD
 mos pfet_01v8_lvt 1.5 5 1 1 {OUT mirror_2} VBP2 VDD
-mos pfet_01v8 2 0.5 1 1 {load_ecg OUT} MODE VDD
+mos pfet_01v8 2 0.5 1 1 {load_ecg OUT} load_run VDD
 channel
 
-# PSEUDO-RESISTORS
-# Each device sits in its own well, tied to its own source. The inverting stack has amp_n at
-# its west end and OUT at its east end, so the two never share a stretch of channel.
+# settle release delay and the mode gates, PMOS side
+row 0
+mos pfet_01v8 2 8 5 1 {settle_ramp "" "" "" "" VDD} IB VDD
+mos pfet_01v8 2 0.5 1 1 {settle_ramp VDD} settle_switch VDD
+mos pfet_01v8 1 0.5 1 1 {settle_switch VDD} settle_ramp VDD
+mos pfet_01v8 1 0.5 1 1 {settle_switch_b VDD} settle_switch VDD
+mos pfet_01v8 2 0.5 1 1 {run_nor VDD} MODEB VDD
+mos pfet_01v8 2 0.5 1 1 {mode_run run_nor} SETTLE VDD
+mos pfet_01v8 1 0.5 1 1 {mode_run_b VDD} mode_run VDD
+mos pfet_01v8 2 0.5 1 1 {load_nor VDD} MODEB VDD
+mos pfet_01v8 2 0.5 1 1 {load_run load_nor} settle_switch VDD
+mos pfet_01v8 1 0.5 1 1 {load_run_b VDD} load_run VDD
+channel
+
+# PSEUDO-RESISTORS AND SETTLE SWITCHES
+# Each device sits in its own well, tied to its own source or tee. The inverting side has
+# amp_n at its west end and OUT at its east end, so the two never share a stretch of channel.
 proc pseudo_stack {a b prefix {reverse 0}} {
     set devices {}
     set west $a
@@ -280,9 +303,18 @@ proc pseudo_stack {a b prefix {reverse 0}} {
         mos pfet_01v8 0.42 1 1 1 [list $mid $source] $mid $source
     }
 }
+proc settle_switch {w cols gate body} {
+    mos pfet_01v8_lvt $w 0.35 1 1 $cols $gate $body
+}
 row 0
+settle_switch 1.5 {amp_p tee_p} settle_switch_b tee_p
+settle_switch 3 {VLNA tee_p} settle_switch_b tee_p
+settle_switch 0.42 {VLNA tee_p} settle_switch tee_p
 pseudo_stack VLNA amp_p pseudo_p
+settle_switch 1.5 {amp_n tee_n} settle_switch_b tee_n
 pseudo_stack OUT amp_n pseudo_n 1
+settle_switch 3 {OUT tee_n} settle_switch_b tee_n
+settle_switch 0.42 {VLNA tee_n} settle_switch tee_n
 channel
 
 set ota_top $row_base
@@ -290,7 +322,8 @@ set ota_right $row_right
 
 # SPINES
 set west_spines {amp_p amp_n}
-set east_spines {VSS VDD IB MODE MODEB VBN1 VBN2 VBP2 TAIL fold_p fold_n mirror_in \
+set east_spines {VSS VDD IB MODE MODEB SETTLE settle_ramp settle_switch settle_switch_b \
+    mode_run mode_run_b load_run load_run_b VBN1 VBN2 VBP2 TAIL fold_p fold_n mirror_in \
     tail_leg0 tail_leg1 tail_leg2 tail_leg3 VLNA load_ecg OUT}
 set spine_x [dict create]
 set x [expr {-3.0}]
@@ -393,7 +426,7 @@ rect m4 [expr {$east_vss - 0.3}] [expr {$south_dummy_y - 0.5}] [expr {$east_vss 
 # SOUTH CHANNEL
 # OUT and VLNA reach C2 from below, under the grounded south dummies, and C_L hangs below.
 set south_top [expr {min($south_dummy_y - 7.0, -3.0)}]
-set south_nets {OUT VLNA load_ecg VSS}
+set south_nets {OUT VLNA load_ecg settle_ramp VSS}
 proc south_y {net} {global south_top south_nets; return [expr {$south_top - [lsearch $south_nets $net] * 1.2}]}
 
 foreach net {OUT VLNA} {
@@ -425,8 +458,22 @@ foreach net $load_nets {
     incr col
 }
 
+# SETTLE DELAY CAPACITOR
+# Four 30 um units east of C_L, wired like it.
+set delay_x0 [expr {$load_x0 + 12 * $load_dx + 6.0}]
+set delay_dx 33.4
+set delay_y [expr {[south_y VSS] - 6.0 - 15.2}]
+for {set col 0} {$col < 4} {incr col} {
+    set x [expr {$delay_x0 + $col * $delay_dx}]
+    mim 30 $x $delay_y 1
+    rect m4 [expr {$x - 0.26}] [expr {$delay_y + 14.5}] [expr {$x + 0.26}] [expr {[south_y settle_ramp] + 0.3}]
+    via via3 $x [south_y settle_ramp]
+    rect m4 [expr {$x + 16.14}] [expr {$delay_y + 14.5}] [expr {$x + 16.66}] [expr {[south_y VSS] + 0.3}]
+    via via3 [expr {$x + 16.4}] [south_y VSS]
+}
+
 # SPINES AND TRACKS
-lappend tracks {*}[lmap net $south_nets {list $net [south_y $net] [expr {$west_vss - 0.5}] [expr {$load_x0 + 12 * $load_dx}]}]
+lappend tracks {*}[lmap net $south_nets {list $net [south_y $net] [expr {$west_vss - 0.5}] [expr {$delay_x0 + 3 * $delay_dx + 16.4}]}]
 set spine_ends [dict create]
 set seen {}
 foreach track $tracks {
@@ -454,7 +501,7 @@ foreach {net x} $spine_x {
 }
 
 # PORTS
-foreach net {VDD VSS OUT VLNA IB MODE} {
+foreach net {VDD VSS OUT VLNA IB MODE SETTLE} {
     label_on $net metal4 [dict get $spine_x $net] [tcl::mathfunc::max {*}[dict get $spine_ends $net]]
 }
 
