@@ -120,12 +120,4 @@ XMload_p load_ecg load_run OUT VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=
 XMpark_n load_ecg load_run VLNA VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ transmission gate, EMG
 XMpark_p load_ecg load_run_b VLNA VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* WIRE ESTIMATES
-Cwire_amp_p amp_p VSS 20f $ wire estimate
-Cwire_amp_n amp_n VSS 20f $ wire estimate
-Cwire_out OUT VSS 50f $ wire estimate
-Cwire_load load_ecg VSS 20f $ wire estimate
-Cwire_tee_n tee_n VSS 5f $ wire estimate
-Cwire_tee_p tee_p VSS 5f $ wire estimate
-Cwire_ramp settle_ramp VSS 5f $ wire estimate
 .ends lna
