@@ -273,7 +273,7 @@ channel
 
 # settle release delay and the mode gates, PMOS side
 row 0
-mos pfet_01v8 2 8 5 1 {settle_ramp "" "" "" "" VDD} IB VDD
+mos pfet_01v8 2 20 5 1 {settle_ramp "" "" "" "" VDD} IB VDD
 mos pfet_01v8 2 0.5 1 1 {settle_ramp VDD} settle_switch VDD
 mos pfet_01v8 1 0.5 1 1 {settle_switch VDD} settle_ramp VDD
 mos pfet_01v8 1 0.5 1 1 {settle_switch_b VDD} settle_switch VDD
