@@ -69,50 +69,7 @@ set kelvin = "$&kelvin"
 noise v(out_ecg) vsig_ecg dec 20 0.7 250 1
 setplot noise2
 let simulated = inoise_total
-let pair = 0
-let pair = pair + inoise_total.m.xlna_ecg.xota.xmpair_p0.msky130_fd_pr__pfet_01v8_lvt^2
-let pair = pair + inoise_total.m.xlna_ecg.xota.xmpair_p1.msky130_fd_pr__pfet_01v8_lvt^2
-let pair = pair + inoise_total.m.xlna_ecg.xota.xmpair_p2.msky130_fd_pr__pfet_01v8_lvt^2
-let pair = pair + inoise_total.m.xlna_ecg.xota.xmpair_p3.msky130_fd_pr__pfet_01v8_lvt^2
-let pair = pair + inoise_total.m.xlna_ecg.xota.xmpair_n0.msky130_fd_pr__pfet_01v8_lvt^2
-let pair = pair + inoise_total.m.xlna_ecg.xota.xmpair_n1.msky130_fd_pr__pfet_01v8_lvt^2
-let pair = pair + inoise_total.m.xlna_ecg.xota.xmpair_n2.msky130_fd_pr__pfet_01v8_lvt^2
-let pair = pair + inoise_total.m.xlna_ecg.xota.xmpair_n3.msky130_fd_pr__pfet_01v8_lvt^2
-let sink = 0
-let sink = sink + inoise_total.m.xlna_ecg.xota.xmsink_p0a.msky130_fd_pr__nfet_01v8^2
-let sink = sink + inoise_total.m.xlna_ecg.xota.xmsink_p0b.msky130_fd_pr__nfet_01v8^2
-let sink = sink + inoise_total.m.xlna_ecg.xota.xmsink_p0c.msky130_fd_pr__nfet_01v8^2
-let sink = sink + inoise_total.m.xlna_ecg.xota.xmsink_n0a.msky130_fd_pr__nfet_01v8^2
-let sink = sink + inoise_total.m.xlna_ecg.xota.xmsink_n0b.msky130_fd_pr__nfet_01v8^2
-let sink = sink + inoise_total.m.xlna_ecg.xota.xmsink_n0c.msky130_fd_pr__nfet_01v8^2
-let sink = sink + inoise_total.m.xlna_ecg.xota.xmsink_switch_p0.msky130_fd_pr__nfet_01v8^2
-let sink = sink + inoise_total.m.xlna_ecg.xota.xmsink_switch_n0.msky130_fd_pr__nfet_01v8^2
-let sink = sink + inoise_total.m.xlna_ecg.xota.xmref_a.msky130_fd_pr__nfet_01v8^2
-let sink = sink + inoise_total.m.xlna_ecg.xota.xmref_b.msky130_fd_pr__nfet_01v8^2
-let sink = sink + inoise_total.m.xlna_ecg.xota.xmref_c.msky130_fd_pr__nfet_01v8^2
-let sink = sink + inoise_total.m.xlna_ecg.xota.xmref_switch.msky130_fd_pr__nfet_01v8^2
-let mirror = 0
-let mirror = mirror + inoise_total.m.xlna_ecg.xota.xmmirror_1.msky130_fd_pr__pfet_01v8_lvt^2
-let mirror = mirror + inoise_total.m.xlna_ecg.xota.xmmirror_2.msky130_fd_pr__pfet_01v8_lvt^2
-let mirror = mirror + inoise_total.m.xlna_ecg.xota.xmcasc_p1.msky130_fd_pr__pfet_01v8_lvt^2
-let mirror = mirror + inoise_total.m.xlna_ecg.xota.xmcasc_p2.msky130_fd_pr__pfet_01v8_lvt^2
-let pseudo = 0
-let pseudo = pseudo + inoise_total.m.xlna_ecg.xpseudo_n.xma1.msky130_fd_pr__pfet_01v8^2
-let pseudo = pseudo + inoise_total.m.xlna_ecg.xpseudo_n.xma2.msky130_fd_pr__pfet_01v8^2
-let pseudo = pseudo + inoise_total.m.xlna_ecg.xpseudo_n.xma3.msky130_fd_pr__pfet_01v8^2
-let pseudo = pseudo + inoise_total.m.xlna_ecg.xpseudo_n.xma4.msky130_fd_pr__pfet_01v8^2
-let pseudo = pseudo + inoise_total.m.xlna_ecg.xpseudo_n.xmb1.msky130_fd_pr__pfet_01v8^2
-let pseudo = pseudo + inoise_total.m.xlna_ecg.xpseudo_n.xmb2.msky130_fd_pr__pfet_01v8^2
-let pseudo = pseudo + inoise_total.m.xlna_ecg.xpseudo_n.xmb3.msky130_fd_pr__pfet_01v8^2
-let pseudo = pseudo + inoise_total.m.xlna_ecg.xpseudo_n.xmb4.msky130_fd_pr__pfet_01v8^2
-let pseudo = pseudo + inoise_total.m.xlna_ecg.xpseudo_p.xma1.msky130_fd_pr__pfet_01v8^2
-let pseudo = pseudo + inoise_total.m.xlna_ecg.xpseudo_p.xma2.msky130_fd_pr__pfet_01v8^2
-let pseudo = pseudo + inoise_total.m.xlna_ecg.xpseudo_p.xma3.msky130_fd_pr__pfet_01v8^2
-let pseudo = pseudo + inoise_total.m.xlna_ecg.xpseudo_p.xma4.msky130_fd_pr__pfet_01v8^2
-let pseudo = pseudo + inoise_total.m.xlna_ecg.xpseudo_p.xmb1.msky130_fd_pr__pfet_01v8^2
-let pseudo = pseudo + inoise_total.m.xlna_ecg.xpseudo_p.xmb2.msky130_fd_pr__pfet_01v8^2
-let pseudo = pseudo + inoise_total.m.xlna_ecg.xpseudo_p.xmb3.msky130_fd_pr__pfet_01v8^2
-let pseudo = pseudo + inoise_total.m.xlna_ecg.xpseudo_p.xmb4.msky130_fd_pr__pfet_01v8^2
+print all > noise_devices.txt
 
 * JUNCTION NOISE, CALCULATED
 * Each stack's 4kTG current lands on an input node and is referred through C1, which gives
@@ -129,10 +86,6 @@ let switch_sq = 2 * 4*1.380649e-23*$kelvin*abs(switch_conductance) / (2*pi*c1)^2
 * FIGURES
 let noise_uvrms = 1e6*sqrt(noise2.simulated^2 + junction_sq + switch_sq)
 let noise_sim_uvrms = 1e6*noise2.simulated
-let noise_pair_uvrms = 1e6*sqrt(noise2.pair)
-let noise_sink_uvrms = 1e6*sqrt(noise2.sink)
-let noise_mirror_uvrms = 1e6*sqrt(noise2.mirror)
-let noise_pseudo_uvrms = 1e6*sqrt(noise2.pseudo)
 let noise_junction_uvrms = 1e6*sqrt(junction_sq)
 let noise_switch_uvrms = 1e6*sqrt(switch_sq)
 let stack_gohm = 1e-9/abs(conductance)
@@ -140,10 +93,6 @@ let switch_gohm = 1e-9/abs(switch_conductance)
 if noise_uvrms > 0
   echo "noise_uvrms = $&noise_uvrms"
   echo "noise_sim_uvrms = $&noise_sim_uvrms"
-  echo "noise_pair_uvrms = $&noise_pair_uvrms"
-  echo "noise_sink_uvrms = $&noise_sink_uvrms"
-  echo "noise_mirror_uvrms = $&noise_mirror_uvrms"
-  echo "noise_pseudo_uvrms = $&noise_pseudo_uvrms"
   echo "noise_junction_uvrms = $&noise_junction_uvrms"
   echo "noise_switch_uvrms = $&noise_switch_uvrms"
   echo "* noise_junction_uvrms is calculated from the stack conductance ($&stack_gohm Gohm), not simulated"

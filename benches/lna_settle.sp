@@ -84,6 +84,9 @@ end
 * of the step and creeps up through 51 kohm with the electrode's 2.4 ms time constant, which OUT
 * repeats times 100 after release. The run therefore lasts 25 ms, ten such time constants after
 * release, so that OUT's final level is seen.
+* The relaxed vntol would let OUT wander by millivolts, the size of what is judged, so the
+* transient runs at the default.
+option vntol=1e-6
 let tstop = 25m
 let tstep = 10u
 tran $&tstep $&tstop 0 $&tstep
@@ -110,12 +113,18 @@ foreach mode ecg emg
   let error = abs(out - rest)
   let outside = (error gt 0.01) * after_step
   let last_outside = vecmax(outside * sample)
-  if last_outside > 0 and last_outside < final
-    let settle_ms = 1000 * (time[last_outside + 1] - step_time)
+  if last_outside < final
+    let settle_ms = 0
+    if last_outside > 0
+      let settle_ms = 1000 * (time[last_outside + 1] - step_time)
+    end
     echo "settle_ms = $&settle_ms"
     echo "settle_{$mode}_ms = $&settle_ms"
   else
-    echo "lna_settle: OUT of the $mode chain not back within 10 mV by the end of the run"
+    let settle_ms = 1000 * (time[final] - step_time)
+    echo "settle_ms = $&settle_ms"
+    echo "settle_{$mode}_ms = $&settle_ms"
+    echo "* OUT of the $mode chain is not back within 10 mV by the end of the run, so settle_{$mode}_ms is only a lower bound"
   end
   let closed = (v(xlna_{$mode}.settle_switch) gt v(vdd)/2) * after_step
   let last_closed = vecmax(closed * sample)

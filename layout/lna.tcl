@@ -157,14 +157,18 @@ proc mos {type w l nf m cols gate body} {
     set row_right [expr {max($row_right, $east + 1.0)}]
 }
 
-# Close the row: one track per net in the channel above it, in the order the nets first rise.
-proc channel {} {
+# Close the row: one track per net in the channel above it, in the order the nets first rise,
+# except that the nets in first take the lowest tracks and those in last the highest.
+proc channel {{first {}} {last {}}} {
     global risers tracks row_top row_base track_pitch
     set order {}
     foreach riser $risers {
         set net [lindex $riser 0]
         if {[lsearch -exact $order $net] < 0} {lappend order $net}
     }
+    set middle [lmap net $order {expr {$net in $first || $net in $last ? [continue] : $net}}]
+    set order [concat [lmap net $first {expr {$net in $order ? $net : [continue]}}] $middle \
+        [lmap net $last {expr {$net in $order ? $net : [continue]}}]]
     set y0 [expr {$row_top + 1.0}]
     foreach net $order {
         set y [expr {$y0 + [lsearch -exact $order $net] * $track_pitch}]
@@ -315,7 +319,9 @@ settle_switch 1.5 {amp_n tee_n} settle_switch_b tee_n
 pseudo_stack OUT amp_n pseudo_n 1
 settle_switch 3 {OUT tee_n} settle_switch_b tee_n
 settle_switch 0.42 {VLNA tee_n} settle_switch tee_n
-channel
+# The switch gates swing the whole rail when the switches open. Their tracks go farthest from
+# the input nodes, whose tracks lie side by side, so the two sides pick up the same charge.
+channel {amp_p amp_n VLNA} {settle_switch settle_switch_b}
 
 set ota_top $row_base
 set ota_right $row_right
