@@ -56,7 +56,7 @@ Xdriver_free vdd 0 out_free adc_free ib_drv_free adc_driver
 .control
 set num_threads=1
 save vdd out_ecg out_emg out_free vlna_ecg vlna_emg vlna_free xlna_ecg.amp_p xlna_emg.amp_p xlna_free.amp_p
-+ xlna_ecg.amp_n xlna_emg.amp_n xlna_free.amp_n xlna_ecg.settle_switch xlna_emg.settle_switch
++ xlna_ecg.amp_n xlna_emg.amp_n xlna_free.amp_n xlna_ecg.settle_switch_b xlna_emg.settle_switch_b
 
 * OPERATING POINT
 * Below about 1e-16 S (the stacks at 0 C) Newton cannot close at this gmin, and ngspice then
@@ -95,9 +95,10 @@ linearize
 * FIGURES
 * The rest level is VLNA plus the OTA's offset, taken before the step. OUT's own level there can
 * sit some millivolts away at tt, because the relaxed vntol leaves the stack nodes short of their
-* solution, so the offset is read across the OTA's inputs instead. The switches open about
-* 1.2 ms after SETTLE falls. The release offset is read 0.1 ms after they open, when the release
-* transient has died out and little of the electrode's creep has arrived.
+* solution, so the offset is read across the OTA's inputs instead. The switches are taken as open
+* once their gate drive settle_switch_b is within 10 percent of VDD, about 2 ms after SETTLE
+* falls. The release offset is read 0.1 ms later, when the release transient has died out and
+* little of the electrode's creep has arrived.
 let step_time = 0.5m
 let release_time = 1.5m
 let sample = vector(length(time))
@@ -126,7 +127,7 @@ foreach mode ecg emg
     echo "settle_{$mode}_ms = $&settle_ms"
     echo "* OUT of the $mode chain is not back within 10 mV by the end of the run, so settle_{$mode}_ms is only a lower bound"
   end
-  let closed = (v(xlna_{$mode}.settle_switch) gt v(vdd)/2) * after_step
+  let closed = (v(xlna_{$mode}.settle_switch_b) lt 0.9 * v(vdd)) * after_step
   let last_closed = vecmax(closed * sample)
   let open_ms = 1000 * (time[last_closed + 1] - release_time)
   let read_index = last_closed + 1 + floor(0.1m / (time[1] - time[0]) + 0.5)

@@ -23,27 +23,39 @@ XMmode_n MODEB MODE VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.14
 
 * SETTLE RELEASE DELAY
 * When SETTLE falls the bias returns to MODE at once, but the switches and the ECG load stay on
-* until a 4 nA ramp trips the inverter, about 1.2 ms later. The OTA needs some 0.3 ms to
+* until a 3 nA ramp trips the inverter, about 1.7 ms later. The OTA needs some 0.3 ms to
 * recover from a change from ECG to EMG bias, and once the switches are open any change of its
 * offset reaches OUT times 101. The loop closed through the switches absorbs it instead. The
 * longer hold also lets the electrode's own 2.4 ms recovery, which C1 loads while the switches
 * are on, finish before they open. While SETTLE is high the ramp is held low.
-XMdelay_source_a settle_ramp IB delay_1 VDD sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 4 nA, five long devices in series
+XMdelay_source_a settle_ramp IB delay_1 VDD sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 3 nA, seven long devices in series
 XMdelay_source_b delay_1 IB delay_2 VDD sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMdelay_source_c delay_2 IB delay_3 VDD sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMdelay_source_d delay_3 IB delay_4 VDD sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMdelay_source_e delay_4 IB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMdelay_source_e delay_4 IB delay_5 VDD sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMdelay_source_f delay_5 IB delay_6 VDD sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMdelay_source_g delay_6 IB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMdelay_reset settle_ramp SETTLE VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ overrides the snap device
 XCdelay settle_ramp VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=4 $ 7.3 pF
 XMdelay_inv_p settle_switch settle_ramp VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMdelay_inv_n settle_switch settle_ramp VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* The switches must open with a fast edge, or their charge splits unevenly between the two
-* sides. Once the inverter trips, this device pulls the ramp to VDD. The reset device overrides it.
+* Once the inverter trips, this device pulls the ramp to VDD, so the inverter crosses once and
+* cleanly. The reset device overrides it.
 XMdelay_snap settle_ramp settle_switch VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pulls up in well under a microsecond
 
 * SETTLE INVERTER
-XMsettle_inv_p settle_switch_b settle_switch VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The switches turn off on a slow ramp, 4 nA into 1.8 pF, about 0.2 ms through their threshold,
+* so the loop takes up their channel charge while they still conduct. Edges of a few
+* microseconds, near the loop's own time constant, split the charge worst of all.
+XMoff_source_a settle_off IB off_1 VDD sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 4 nA, as the delay
+XMoff_source_b off_1 IB off_2 VDD sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMoff_source_c off_2 IB off_3 VDD sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMoff_source_d off_3 IB off_4 VDD sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMoff_source_e off_4 IB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMoff_cap_a VSS settle_switch_b VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ gates as a 1.8 pF capacitor
+XMoff_cap_b VSS settle_switch_b VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMsettle_inv_p settle_switch_b settle_switch settle_off VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMsettle_inv_n settle_switch_b settle_switch VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * MODE GATES

@@ -3,8 +3,11 @@ Design review
 
 The plan was reviewed before design work by reviewers who had only the requirements and the
 plan, each hunting one kind of failure with a worked case. A second review of the plan later
-added four cases (DR8 to DR11). The table keeps each finding, the fix, and the test or run that
-covers it now. Where a finding is covered only by later work, the entry says so.
+added four cases (DR8 to DR11), and a third, of the plan changed for settling, the first
+conversion and the CI budget, added DR12 to DR16. A reviewer who had the specification, that
+plan and the first-cut netlists then added DR17 to DR20. The table keeps each finding, the fix,
+and the test or run that covers it now. Where a finding is covered only by later work, the entry
+says so.
 
 .. list-table::
    :header-rows: 1
@@ -20,9 +23,9 @@ covers it now. Where a finding is covered only by later work, the entry says so.
        of saturation and SNDR falls near 20 dB.
      - high
      - OUT rests at VLNA = 0.8 V, a second divider tap. The channel tone is 1.5 mV peak.
-     - lna_ac prints OUT's DC level in both modes (out_dc_ecg_v and out_dc_emg_v), and the channel bench runs at
-       every corner (channel_tone). The crossing run at ff, 70 C, 1.6 V is not built yet and is
-       listed in signoff/pending.
+     - lna_ac prints OUT's DC level in both modes (out_dc_ecg_v and out_dc_emg_v), and the channel
+       bench runs at every corner (channel_tone). `make crossings` runs lna_ac at ff, 70 C and
+       1.6 V with low passives (doc/crossings.rst).
    * - DR2
      - f_H computed with C2/C1 instead of beta = C2/(C1 + C2 + Cin) puts ECG's f_H on the limit
        at ss_hot.
@@ -42,7 +45,9 @@ covers it now. Where a finding is covered only by later work, the entry says so.
      - OUT coupling to the inverting input in a shared array adds to C2. 5 fF costs 0.45 dB.
      - high
      - C_L gets its own array behind grounded dummies, and OUT never runs beside the input nets.
-     - Not covered yet. It belongs to the LNA layout, which is not drawn.
+     - The extracted lna_ac prints the coupling from OUT to amp_n less the plate overlap that
+       every C1 and C2 unit carries alike, judged by the row lna_out_coupling (at most 1.5 fF,
+       0.31 fF on the extracted LNA in build/lead/ac). Every LNA row runs on the extracted netlist.
    * - DR5
      - The noise budget left out the NMOS sinks' flicker noise.
      - high
@@ -64,8 +69,8 @@ covers it now. Where a finding is covered only by later work, the entry says so.
      - high
      - The crossings are ff at 70 C and 1.6 V with low passives, and passives against
        transistors.
-     - Not covered yet. The crossing runs come with the corner work and are listed in
-       signoff/pending.
+     - `make crossings` ran each block's shortest bench once at the five crossings, outside CI.
+       The results and what they miss are in doc/crossings.rst.
    * - DR8
      - Electrodes with 300 mV between them are attached to a powered channel. The step passes C1,
        rails OUT and opens the loop, so only the pseudo-resistors can recharge the inputs. With
@@ -75,11 +80,14 @@ covers it now. Where a finding is covered only by later work, the entry says so.
      - The SETTLE pin closes a T of pfet_01v8_lvt switches across each stack, with the tee held
        at VLNA while SETTLE is low, so no junction bridges C2. While SETTLE is high the OTA runs
        with the ECG bias and the 22 pF load. On release the bias returns to MODE first and the
-       switches open about 1.2 ms later.
+       switches open about 1.7 ms later, on an edge of about 0.2 ms.
      - lna_settle at every corner, both modes (settle_time at most 5 ms, settle_release_offset at
        most 5 mV), lna_stb with SETTLE high (settle_stability at least 60 deg), and the band,
        noise and supply rows with the switches fitted and open. lna_noise adds the inner
-       switches' junction noise beside the stacks'.
+       switches' junction noise beside the stacks'. The schematic meets both settle rows. On the
+       extracted LNA the release offset is met (1.3 mV worst), but at ff_hot the ECG chain ends
+       13.0 mV from rest, so settle_time stands in signoff/pending
+       (doc/failures/lna-settle-extracted.rst).
    * - DR9
      - The VCM tap cannot absorb the array's sampling charge. A MOS divider with 0.2 V per
        segment has a subthreshold current that collapses at ss_cold, so the tap is megohms and
@@ -109,3 +117,69 @@ covers it now. Where a finding is covered only by later work, the entry says so.
        4kTG current noise referred through C1 to the .noise result, and prints that part as
        noise_junction_uvrms, marked as calculated.
      - noise_ecg and noise_ecg_stretch at every corner.
+   * - DR12
+     - adc_dc skipped the first conversion after each step. VCM was 2.5 LSB (tt) to 10.6 LSB
+       (ss_cold) off when SAMPLE_TOP fell after a 0.9 V step, and it kept moving while the bits
+       were decided, so the first conversion after each large step of an EMG tone was several
+       LSB wrong. VCM also biased the bias_ref cascodes.
+     - high
+     - The comparator compares TOP with TOP_REF, a copy of the top plate sampled from VCM on the
+       same edge, so both inputs hold the VCM of the same instant. The bias_ref cascodes are
+       biased from their own tap (doc/failures/bias_ref-cascode-on-vcm.rst).
+     - adc_dc prints first_error_lsb, the first conversion after each step of 0.5 V or more at
+       128 kHz against the settled code of the same level, judged by adc_first_conversion (at
+       most 1 LSB) at every corner. FIRST_CONVERSION_STATUS
+   * - DR13
+     - The minimum StrongARM comparator's input noise can approach 1 LSB, and ngspice's
+       transient cannot show it.
+     - high
+     - A comparator noise budget of 0.3 mV rms, estimated from .noise and taken by the model.
+     - Not covered yet. The comparator noise bench comes with the model.
+   * - DR14
+     - At ff_hot and 16 kHz the endpoint deviation was 1.87 LSB against 2, from a step at the MSB
+       transition that the 128 kHz run did not show.
+     - medium
+     - Find the cause and fix it there, to 1.5 LSB or less at every corner and both rates.
+     - adc_linearity and adc_linearity_mismatch at both rates. LINEARITY_STATUS
+   * - DR15
+     - The -1 dBFS tone comes within 5 mV of the driver's designed range, and compression there
+       is distortion that a small-signal model cannot show.
+     - medium
+     - The model takes the driver's static transfer from a .dc sweep over the whole range.
+     - Not covered yet. It comes with the model.
+   * - DR16
+     - CI took 173 CPU-minutes before layout, model or flow, more than a 2-core machine can run
+       in 120 minutes once those are added.
+     - high
+     - A CI budget of 180 CPU-minutes. The channel bench judges 40 conversions of a 200 Hz tone,
+       one whole period, and adc_dc judges the first conversion in frames it already simulates.
+     - The wall and CPU time of the clean-clone CI run are in the README.
+   * - DR17
+     - A single settle switch across the inverting stack puts one drain junction across C2,
+       eight times the stack's conductance, so f_L reaches about 1.7 Hz at ff_hot.
+     - high
+     - Each settle path is a T whose middle node is held at VLNA while SETTLE is low. The inner
+       junction's 4kTG noise is added to the noise row.
+     - band_low_ecg and band_low_emg at every corner with the switches fitted, and noise_ecg with
+       the switch junctions counted (noise_switch_uvrms), both on the extracted LNA.
+   * - DR18
+     - With SETTLE high in EMG the OTA runs in unity gain near 340 kHz, and a 44 kohm switch
+       leaves 38 degrees of margin.
+     - high
+     - While SETTLE is high the OTA runs with the ECG bias and the 22 pF load, and the switches
+       are lvt devices with their pole well above the crossing.
+     - settle_stability in lna_stb at every corner, both modes (77.4 deg worst, ff_hot, with the
+       loop crossing 16 to 27 kHz, extracted LNA, build/lead/settle6).
+   * - DR19
+     - The SNDR budget gave 0.25 LSB rms to static error while 1.5 LSB of endpoint deviation
+       was allowed, which leaves the total at 53.9 dB against 54.
+     - medium
+     - The static line holds only near 0.8 LSB of endpoint deviation at the EMG rate.
+     - adc_linearity at 128 kHz. The model's printed budget comes with the model.
+   * - DR20
+     - The settle rows allowed 20 mV after release but asked for 10 mV in 5 ms, so the offset
+       limit never bound.
+     - medium
+     - OUT's rest level is VLNA plus the OTA's offset, and the release offset is held to 5 mV.
+     - settle_time and settle_release_offset at every corner. settle_time stands in
+       signoff/pending on the extracted LNA (see DR8).

@@ -220,6 +220,7 @@ mos nfet_01v8 0.5 0.5 1 1 {MODEB VSS} MODE VSS
 mos nfet_01v8 4 0.5 1 1 {settle_ramp VSS} SETTLE VSS
 mos nfet_01v8 0.5 0.5 1 1 {settle_switch VSS} settle_ramp VSS
 mos nfet_01v8 0.5 0.5 1 1 {settle_switch_b VSS} settle_switch VSS
+mos nfet_01v8 5 20 2 1 {VSS VSS VSS} settle_switch_b VSS
 mos nfet_01v8 0.5 0.5 1 1 {mode_run VSS} MODEB VSS
 mos nfet_01v8 0.5 0.5 1 1 {mode_run VSS} SETTLE VSS
 mos nfet_01v8 0.5 0.5 1 1 {mode_run_b VSS} mode_run VSS
@@ -277,10 +278,11 @@ channel
 
 # settle release delay and the mode gates, PMOS side
 row 0
-mos pfet_01v8 2 20 5 1 {settle_ramp "" "" "" "" VDD} IB VDD
+mos pfet_01v8 2 20 7 1 {settle_ramp "" "" "" "" "" "" VDD} IB VDD
 mos pfet_01v8 2 0.5 1 1 {settle_ramp VDD} settle_switch VDD
 mos pfet_01v8 1 0.5 1 1 {settle_switch VDD} settle_ramp VDD
-mos pfet_01v8 1 0.5 1 1 {settle_switch_b VDD} settle_switch VDD
+mos pfet_01v8 2 20 5 1 {settle_off "" "" "" "" VDD} IB VDD
+mos pfet_01v8 1 0.5 1 1 {settle_switch_b settle_off} settle_switch VDD
 mos pfet_01v8 2 0.5 1 1 {run_nor VDD} MODEB VDD
 mos pfet_01v8 2 0.5 1 1 {mode_run run_nor} SETTLE VDD
 mos pfet_01v8 1 0.5 1 1 {mode_run_b VDD} mode_run VDD

@@ -3,9 +3,9 @@ ECG drift after release on the extracted LNA
 
 On the schematic lna_settle meets both rows at every corner (build/lead/settle_sch, tt and
 ss_cold: OUT's level at 25 ms 5.3 to 6.1 mV from rest, release offset 0.1 to 0.6 mV). On the
-extracted LNA the EMG chain still settles within 1.2 ms, but in ECG OUT leaves the 10 mV band a
-few milliseconds after the switches open and ends 9 to 19 mV from rest, so settle_time is missed
-at three of the four corners.
+first extracted LNA the EMG chain still settled within 1.2 ms, but in ECG OUT left the 10 mV band
+a few milliseconds after the switches opened and ended 16 to 20 mV from rest, so settle_time was
+missed at every corner and the release offset reached 5.3 mV at ss_hot.
 
 What the waveforms show
 -----------------------
@@ -34,7 +34,9 @@ design                                                   tt, ss_cold, ss_hot, ff
 2. as 1, inner switches 0.6 um wide in place of 1.5 um   16.5 mV at ss_hot, 10.2 at   build/lead/settle3
                                                          ff_hot
 3. as 1, release delay current halved (2 nA)             18.6, 16.1, 17.6, 9.6 mV     build/lead/settle5
-kept (as 1), transient at the default vntol              19.7, 17.3, 18.5, 16.3 mV    build/lead/settle6
+as 1, transient at the default vntol                     19.7, 17.3, 18.5, 16.3 mV    build/lead/settle6
+4. as 1, switches turned off by a 4 nA ramp into 0.9 pF  9.9, 5.8, 7.4, 13.7 mV       build/lead/settle7
+5. as 4 with 1.8 pF, delay of seven units (about 3 nA)   9.1, 4.6, 6.3, 13.0 mV       build/lead/settle8
 =======================================================  ===========================  ==================
 
 The first attempt moved the switch gate tracks so that settle_switch_b couples equally to both
@@ -43,14 +45,29 @@ were reverted. The third opened the switches only 0.3 ms later (1.49 ms after SE
 tt), because the ramp current is set by the mirror's subthreshold law rather than by the units'
 width, and it gave no gain.
 
-In the kept design the EMG chain ends 6.7 to 12.1 mV from rest (over 10 mV at tt and ss_hot),
-and the release offset reads 1.5 to 5.3 mV, over 5 mV in EMG at ss_hot. The settle path closes
-the loop with 77 to 82 degrees of margin at every corner, so the drift is not ringing.
+The fourth attempt found the cause that mattered. The inverter drove settle_switch_b with an
+edge of a fraction of a microsecond, much faster than the settle loop (crossing 16 to 27 kHz),
+so the channel charge of the switches was left on the input nodes and on the tees, and the
+extracted tee and gate capacitances split it differently between the two sides. Its pull-up
+now draws 4 nA from the bias mirror into the gates plus two 5/20 um NMOS gates, so the switches
+cross their threshold over about 0.2 ms while the loop takes up their charge. The release
+offset, then still read 0.1 ms after the inverter tripped and so partly within the ramp, fell to
+0.3 to 1.3 mV at every corner. lna_settle now reads it 0.1 ms after settle_switch_b is within
+10 percent of VDD, which gives 3.0 mV at tt for the kept design (build/lead/settle9). The fifth attempt doubled that capacitance and
+made the release delay seven units long (switches open 1.7 ms after SETTLE falls at tt, 1.4 ms
+at ff_hot, 2.0 ms at ss_cold), which is the design kept.
+
+A waveform dump of the kept design at ff_hot (build/lead/dbg2) shows what is left in ECG. While
+the switches turn off, the ramp lifts VLNA by 1 mV, and OUT leaves amp_n by 5 mV. The ECG loop
+(about 400 Hz) then takes some 2 ms to bring the OTA's input difference back to its 90 uV offset,
+which moves OUT another 3 mV, and the electrode's remaining 44 uV moves it 4.4 mV more. OUT ends
+13.0 mV from rest. In EMG the faster loop has absorbed the same disturbance before the switches
+are off, and OUT ends 8.9 mV from rest.
 
 The bench itself was also mended. With vntol at 10 mV for the transient OUT wandered by
 millivolts between runs with different solver settings. The transient now runs at the default
 vntol, and only the operating point keeps the relaxed one.
 
-The rows stand in signoff/pending with these figures. The next step is to balance the two tees
-in the layout (the same wire length and gate overlap to each) and to check the remaining slow
-rise against a run with the electrode replaced by a stiff source.
+settle_time stays in signoff/pending with the ECG figure at ff_hot (13.0 mV at 25 ms, so
+settle_ms reads the run length). The next steps are a still longer hold at the fast corner, where
+the mirror current is highest, and a VLNA tap that the switch gates cannot lift.

@@ -68,10 +68,10 @@ are in doc/failures/channel-bench-run-time.rst.
 | bias_ref | cells/bias_ref.spice | VDD VSS VREF VCM VLNA IB_LNA IB_DRV |
 | lna | cells/lna.spice (lna_ota.spice, lna_pseudores.spice) | VDD VSS INP INN OUT VLNA IB MODE SETTLE |
 | adc_driver | cells/adc_driver.spice | VDD VSS IN OUT IB |
-| cdac | cells/cdac.spice | VDD VSS VREF VCM IN TOP SAMPLE_TOP SAMPLE_IN B9 .. B0 |
+| cdac | cells/cdac.spice | VDD VSS VREF VCM IN TOP TOP_REF SAMPLE_TOP SAMPLE_IN B9 .. B0 |
 | comparator | cells/comparator.spice | VDD VSS INP INN CLK OUTP OUTN |
 | sar_ctrl | rtl/sar_ctrl.sv | CLK RST_N COMP SAMPLE_TOP SAMPLE_IN B[9:0] D[9:0] VALID |
-| hopewell_channel | cells/hopewell_channel.spice | the blocks wired together, for the channel bench |
+| hopewell_channel | cells/hopewell_channel.spice | the blocks wired together, for the channel bench (VDD VSS VREF INP INN MODE SETTLE CLK ...) |
 
 MODE is 0 for ECG and 1 for EMG. The ADC's transfer is D VREF = 1.2 VIN - 0.1 VREF, so its full
 scale is 0.1 to 1.1 V at the driver input with code 512 at VCM = 0.6 V. The controller runs a
@@ -80,9 +80,22 @@ with every output moving on the falling edge of CLK. It is co-simulated in ngspi
 d_cosim and Icarus (rtl/sar_ctrl_cosim.sv).
 
 SETTLE is active high and comes from the host, which asserts it for 1 ms after power-up, after
-electrode contact and after a MODE change. It closes switches across both pseudo-resistor stacks
-and runs the OTA with the ECG bias and load. When it falls, the bias returns to MODE at once and
-the switches open about 1.2 ms later.
+electrode contact and after a MODE change. It closes a T of switches across each pseudo-resistor
+stack and runs the OTA with the ECG bias and load. When it falls, the bias returns to MODE at
+once and the switches open about 1.7 ms later (1.4 ms at ff_hot, 2.0 ms at ss_cold), on an
+edge of about 0.2 ms so that the loop takes up their charge.
+
+The comparator compares the top plate TOP with TOP_REF, a copy of the top plate and its switch
+sampled from VCM on the same edge, so VCM's value at the end of sampling cancels.
+
+The LNA core is drawn by one Magic script, layout/lna.tcl, which places the kit's device
+generators on fixed tracks: the input pair as a common-centroid array with dummies, C1 and C2 as
+one array of the same unit inside a dummy ring, C_L in its own array behind grounded dummies.
+`make layout` writes build/layout/lna.gds, and `make plots` draws doc/lna_layout.png from it with
+layout/plot_lna.py. signoff/lna.toml runs DRC, LVS and the capacitance extraction, and every LNA
+row of signoff/hopewell.toml runs on the extracted netlist.
+
+![LNA core](doc/lna_layout.png)
 
 Sizes come from gm/ID tables swept from the kit's models (`make gmid`, which writes
 sizing/tables/ from sizing/gmid_sweep.sp through sizing/gmid_table.py).
@@ -97,13 +110,15 @@ whole run ends in SIGNOFF OPEN.
 Two commands do all the set-up they need:
 
 ```
-make tone     # the channel tone at typical (about 27 minutes): amplitude, gain and SNDR
+make tone     # the channel tone at typical (about 7 minutes): amplitude, gain and SNDR
 make test     # unit tests of the measurement code
 ```
 
 Other targets: `make signoff` (the whole sign-off, as CI runs it), `make sim-BENCH CORNER=...`
-(one bench at one corner), `make gmin` (f_L with gmin moved a further decade at the hot corners),
-`make gmid`, `make rtl` and `make pending`.
+(one bench at one corner), `make layout` and `make plots` (the drawn LNA core and its picture),
+`make crossings` (the short benches at the crossing corners, outside CI, doc/crossings.rst),
+`make gmin` (f_L with gmin moved a further decade at the hot corners), `make gmid`, `make rtl`
+and `make pending`.
 
 ## Benches
 
@@ -113,19 +128,19 @@ resistors and capacitors high at ss and low at ff. VREF is 1.2 V at every corner
 
 | bench | what it does |
 |---|---|
-| lna_ac | both modes through the electrode model (51 kohm and 47 nF, 300 mV offset) into the driver; gain at 20 Hz, f_H, f_L, OUT's DC level |
+| lna_ac | both modes through the electrode model (51 kohm and 47 nF, 300 mV offset) into the driver; gain at 20 Hz, f_H, f_L, OUT's DC level, and on the extracted LNA the coupling from OUT to the inverting input |
 | lna_noise | ECG, .noise integrated from 0.7 to 250 Hz with shares of pair, sinks, mirror and pseudo-resistors, plus the junction noise of the pseudo-resistors and of the inner settle switches, calculated from their conductance |
 | lna_stb | loop phase margin of each mode into the driver and C_L (Tian probe), and with SETTLE high; the margin in the window after release is printed with no row |
 | lna_settle | 300 mV electrode step with a 1 ms SETTLE pulse in both modes: time until OUT is back within 10 mV of its rest level for good, offset 0.1 ms after the switches open, OUT's level at 25 ms, and OUT at 25 ms in EMG without the pulse |
 | psrr | 100 Hz on VDD to the driver output, over the LNA gain, both modes |
 | driver_stb | unity-gain phase margin into the sampling array and into the hold capacitor |
 | ref_startup | reference current settling after VDD rises from 0 V, fast and slow ramps |
-| adc_dc | sixteen levels at the driver input in alternating order at 16 kHz and 128 kHz CLK; endpoint-fit deviation, offset, gain error, driver offset |
-| channel | 1.5 mV tone at 187.5 Hz from the electrode model in EMG, 128 conversions, sine fit of the codes, power |
+| adc_dc | sixteen levels at the driver input in alternating order at 16 kHz and 128 kHz CLK; endpoint-fit deviation, offset, gain error, driver offset, and the first conversion after each step of 0.5 V or more at 128 kHz against the settled code of the same level |
+| channel | 1.5 mV tone at 200 Hz from the electrode model in EMG, 40 conversions (one tone period at 8 kS/s) after two settling frames, sine fit of the codes, power |
 | lna_gmin | f_L at gmin 1e-20 and 1e-21 S (run by `make gmin`, holds no row) |
 
 The sine fit, endpoint fit and power sum are in measure/, with tests in tests/. The channel's
-power is the transistors' VDD and VREF power averaged over the 128 judged conversions, plus the
+power is the transistors' VDD and VREF power averaged over the 40 judged conversions, plus the
 controller's power from OpenSTA on the synthesised netlist (build/rtl/sar_ctrl.synth.v) with the
 activity that the co-simulated controller dumped in the same run. The controller's share is an
 estimate and is printed on its own.
