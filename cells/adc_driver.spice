@@ -11,8 +11,8 @@ XM1 mirror INP tail VDD sky130_fd_pr__pfet_01v8_lvt w=200 l=2 ad=58 as=58 pd=400
 XM2 OUT INN tail VDD sky130_fd_pr__pfet_01v8_lvt w=200 l=2 ad=58 as=58 pd=400.58 ps=400.58 $ gm/ID 21
 
 * LOAD
-XM3 mirror mirror VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ VDsat 0.1 V for the 0.15 V floor
-XM4 OUT mirror VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ VDsat 0.1 V for the 0.15 V floor
+XM3 mirror mirror VSS VSS sky130_fd_pr__nfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ near weak inversion, saturated at 0.15 V out at ff_hot
+XM4 OUT mirror VSS VSS sky130_fd_pr__nfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ near weak inversion, saturated at 0.15 V out at ff_hot
 
 * HOLD CAPACITOR
 XCOUT OUT VSS sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22 $ 1 pF
