@@ -22,7 +22,9 @@ sixteen single conversions, which can add up to 1 LSB.
 The mirror devices are now 32/4 um. With four times the W/L they run near weak inversion, so
 their VDsat falls and OUT at 0.15 V keeps them saturated at every corner. The phase margin into
 the sampling array and the hold load drops by about 2 degrees, to 74 degrees at worst (ff_hot,
-hold load). The driver's current is unchanged. The mirror now sits at a lower VGS than OUT's
+hold load). The driver's current is unchanged, and a 128 kHz scratch run of the converter at tt draws
+0.0015 uW more with the new mirror and tracking gates. The channel bench at tt reads 11.41 uW in
+all (build/adc/att1_channel). The mirror now sits at a lower VGS than OUT's
 mid-range level, so the driver's systematic offset grows from -1.7 to -3.6 mV at tt, and
 adc_offset, which has no limit, moves from -4 to -6 LSB.
 
@@ -42,7 +44,11 @@ tracking gates           first       0                       1                  
 
 In the mismatch run at tt (eight samples, build/adc/att1_mc) the endpoint deviation reads 0.67
 to 1.33 LSB at 16 kHz and 0.67 to 1.07 LSB at 128 kHz, and every first conversion matches its
-settled code.
+settled code. The same eight samples at ff_hot (build/adc/att1_mc_ff) read 0.67 to 1.33 LSB at
+16 kHz and 0.67 to 1.53 LSB at 128 kHz. The 1.53 LSB of sample 5 comes from the 0.15 V endpoint
+alone, which converts one code higher at 128 kHz than at 16 kHz and tilts the endpoint line. With
+0.62 LSB of analog bow at that corner, one such flip at an endpoint can still take a single run
+past 1.5 LSB.
 
 The lvt tracking gates of the second row are described in the note on the bottom-plate tracking
 dead band. The driver's own .dc endpoint deviation is now 0.48 LSB at tt, 0.39 at ss_cold, 0.45 at

@@ -51,7 +51,10 @@ A scratch run of the converter at 128 kHz that read the driver output at each fa
 showed that, with the 1.5 uA tail, the driver was at most 0.45 mV short at ss_cold (0.2 mV at
 ss_hot and under 0.05 mV at tt and ff_hot). The 2 LSB left at ss_cold came from the bottom plates,
 whose tracking gates had a dead band near 0.85 V (see the note on the bottom-plate tracking dead
-band). The gates are now lvt devices. In the same change the driver's NMOS mirror became 32/4 um
+band). The gates are now lvt devices. With the new gates and the old driver, the same scratch
+run at ss_cold read every first conversion within 1 LSB of its settled code, and the driver's
+shortfall after the 0.33 to 0.87 V step fell from 0.45 to 0.09 mV, since the lagging plates had
+also been drawing current from it. In the same change the driver's NMOS mirror became 32/4 um
 to cure the endpoint deviation at ff_hot (see the note on the endpoint deviation at ff_hot), which
 leaves its current and settling as they were.
 
