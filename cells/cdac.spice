@@ -44,7 +44,7 @@ XC2 TOP BOT sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4   $ unit
 * tracking gate
 * Standard devices leave both halves nearly off near 0.85 V at 1.6 V and 0 C (1.1 Mohm), and
 * the MSB plate then lags the driver when TOP is released, so the gate is lvt.
-XMTN BOT SAMP IN VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58     $ 22 kohm at worst with XMTP, MSB plate settles in 60 ns
+XMTN BOT SAMP IN VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58     $ 22 kohm at worst with XMTP, 55 ns on the MSB plate
 XMTP BOT SAMP_B IN VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ minimum lvt length
 
 * bit inverter

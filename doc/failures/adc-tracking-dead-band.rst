@@ -15,6 +15,6 @@ constant near 3 us, so it still lags the driver's last approach when TOP is rele
 is largest between 0.8 and 0.9 V, where both halves of the gate are weakest.
 
 The tracking gates are now nfet_01v8_lvt (1/0.15 um) and pfet_01v8_lvt (1/0.35 um). The worst
-resistance is 22 kohm at ss_cold, 16 kohm at ss_hot and 7 kohm at tt, which settles the MSB plate
-within 60 ns. Their injection lands on bottom plates that the bit drivers take over, so it does not
-reach TOP.
+resistance is 22 kohm at ss_cold, 16 kohm at ss_hot and 7 kohm at tt, which gives the MSB plate a
+time constant near 55 ns. Their injection lands on bottom plates that the bit drivers take over, so
+it does not reach TOP.
