@@ -94,13 +94,15 @@ says so.
        VCM is still moving when SAMPLE_TOP falls. Steady DC levels move no net charge, so a DC
        test in one order can pass.
      - high
-     - The divider is six res_high_po segments of 1 Mohm in all (VCM source near 0.25 Mohm),
+     - The divider is six res_high_po segments of 0.6 Mohm in all (VCM source near 0.15 Mohm),
        with VLNA's load hung behind 2 Mohm. adc_dc applies its levels in an order that alternates
        between distant levels, at both clock rates, and prints the largest VCM deviation at the
        fall of SAMPLE_TOP (vcm_error_lsb).
      - adc_linearity at every corner at 128 kHz (0.8 LSB at ss_cold, where the 3 Mohm divider
        first tried gave 6.0 LSB). vcm_error_lsb still exceeds 0.25 LSB after a large step between
-       two samples, so the settling rule is listed in signoff/pending as vcm_settling.
+       two samples, but since the comparator's reference is now sampled with TOP (DR12), VCM's
+       value at the end of sampling cancels, and adc_first_conversion judges the effect that
+       the settling rule stood for.
    * - DR10
      - In ECG mode TOP floats eight times longer than in EMG, so top-switch leakage that costs
        0.7 LSB at 128 kHz costs about 6 LSB at 16 kHz, and a DC test run only at the EMG rate
@@ -128,7 +130,9 @@ says so.
        biased from their own tap (doc/failures/bias_ref-cascode-on-vcm.rst).
      - adc_dc prints first_error_lsb, the first conversion after each step of 0.5 V or more at
        128 kHz against the settled code of the same level, judged by adc_first_conversion (at
-       most 1 LSB) at every corner. FIRST_CONVERSION_STATUS
+       most 1 LSB) at every corner. The bottom-plate tracking switches are lvt devices, since the
+       minimum standard-threshold ones nearly shut off near 0.85 V at ss_cold
+       (doc/failures/adc-tracking-dead-band.rst). vcm_error_lsb is still printed for the record.
    * - DR13
      - The minimum StrongARM comparator's input noise can approach 1 LSB, and ngspice's
        transient cannot show it.
@@ -140,7 +144,9 @@ says so.
        transition that the 128 kHz run did not show.
      - medium
      - Find the cause and fix it there, to 1.5 LSB or less at every corner and both rates.
-     - adc_linearity and adc_linearity_mismatch at both rates. LINEARITY_STATUS
+     - adc_linearity and adc_linearity_mismatch at both rates. The cause was the driver, not
+       leakage: at ff_hot its NMOS mirror left saturation near 0.15 V, and the codes at 16 and
+       128 kHz were the same. The mirror is now 32/4 um (doc/failures/adc-ecg-linearity.rst).
    * - DR15
      - The -1 dBFS tone comes within 5 mV of the driver's designed range, and compression there
        is distortion that a small-signal model cannot show.
