@@ -1,7 +1,9 @@
 channel: EMG tone from the electrode model through LNA, driver and SAR ADC, 40 conversions
 .include $ROOT/cells/hopewell_channel.spice
 
-.option trtol=1
+* KLU, because the extracted LNA's coupling capacitors fill the matrix. On a seven-frame check at
+* tt it took a fifth less time than the default solver, and single codes moved by 1 LSB.
+.option trtol=1 klu
 
 * STIMULUS
 * 40 conversions at 8 kS/s hold exactly one period of the tone.

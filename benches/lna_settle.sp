@@ -7,6 +7,10 @@ lna recovery from a 300 mV electrode step with a 1 ms settle pulse, both modes
 * nodes jitter by millivolts at this gmin, so vntol is relaxed to let the operating point close.
 .option gmin=1e-20 vntol=1e-2
 
+* KLU, because the extracted LNA's coupling capacitors fill the matrix. At ff_hot it ran a quarter
+* faster than the default solver and moved the figures by under 0.01 mV.
+.option klu
+
 * STIMULUS
 .param step_time=0.5m step_edge=10u step_v=0.3 pulse_width=1m logic_edge=100n
 

@@ -31,3 +31,16 @@ same two settling frames. The post script refuses a count that does not hold a w
 tone periods. At tt the run took 434 s of wall time with three other runs sharing the machine,
 and it read the same gain (39.78 dB) and power (9.52 uW) as the 128-conversion run on the same
 schematic.
+
+Extracted LNA
+-------------
+
+Once every LNA row ran on the extracted netlist, the channel bench took about 35 minutes a corner
+on one core, and the clean-clone CI 251 CPU-minutes. A seven-frame copy of the deck at tt took
+102 s with the schematic LNA and 371 s with the extracted one, over the same number of time
+points (21652 and 21742). The extracted netlist holds 404 transistors, since the generator draws
+every row of a multiplied device (the sinks are 0.5/20 um, three in series and seven in parallel)
+and every finger of the input pair as its own device, where the schematic has 127 instances with
+multipliers. KLU took 299 s on the same copy, and it is kept in the channel and lna_settle decks.
+The next step is to draw the sinks as single wide devices, in the schematic as well, which
+changes their narrow-width bin and so needs the bias and noise rerun.
