@@ -159,7 +159,10 @@ says so.
      - high
      - A CI budget of 180 CPU-minutes. The channel bench judges 40 conversions of a 200 Hz tone,
        one whole period, and adc_dc judges the first conversion in frames it already simulates.
-     - The wall and CPU time of the clean-clone CI run are in the README.
+     - The wall and CPU time of the clean-clone CI run are in the README (158 CPU-minutes and
+       22 minutes on 8 cores). The first run with every LNA row on the extracted netlist took
+       251 CPU-minutes, and KLU in the channel and settle decks brought it inside the budget
+       (doc/failures/channel-bench-run-time.rst).
    * - DR17
      - A single settle switch across the inverting stack puts one drain junction across C2,
        eight times the stack's conductance, so f_L reaches about 1.7 Hz at ff_hot.

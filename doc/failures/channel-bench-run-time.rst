@@ -42,5 +42,7 @@ points (21652 and 21742). The extracted netlist holds 404 transistors, since the
 every row of a multiplied device (the sinks are 0.5/20 um, three in series and seven in parallel)
 and every finger of the input pair as its own device, where the schematic has 127 instances with
 multipliers. KLU took 299 s on the same copy, and it is kept in the channel and lna_settle decks.
-The next step is to draw the sinks as single wide devices, in the schematic as well, which
-changes their narrow-width bin and so needs the bias and noise rerun.
+In the next clean-clone CI the channel corners took about 20 minutes each, and the whole run 158
+CPU-minutes, inside the 180 budget. Drawing the sinks as single wide devices, in the schematic as
+well, would cut the extracted device count further, but it changes their narrow-width bin and so
+needs the bias and noise rerun.

@@ -20,46 +20,61 @@ diode-connected pfet_01v8 with their wells tied to their own nodes.
 
 ## Results
 
-All figures come from the whole sign-off run `signoff run signoff/hopewell.toml` of 2026-12-24
-on the schematics (no block is drawn yet), with estimated wire loads. The worst corner is the one
-nearest its limit. Rows still open are in signoff/pending.
+The figures come from the clean-clone CI run of 2026-12-24 (`.ci/run`, which runs
+`signoff run signoff/lna.toml` and `signoff run signoff/hopewell.toml`). The LNA is simulated
+from its drawn core, extracted with capacitance only, and the other blocks from their schematics.
+The worst corner is the one nearest the limit. Rows still open are in signoff/pending, and the
+channel stays SIGNOFF OPEN while they stand.
 
 | row | limit | tt | worst (corner) | source |
 |---|---|---|---|---|
-| gain_ecg | 39.5 to 40.5 dB | 39.94 dB | 39.94 dB (ss_cold) | schematic |
-| gain_emg | 39.5 to 40.5 dB | 39.94 dB | 39.94 dB (ff_hot) | schematic |
-| band_high_ecg | at least 250 Hz | 424 Hz | 333 Hz (ss_cold) | schematic |
-| band_high_emg | at least 2000 Hz | 3086 Hz | 2402 Hz (ss_cold) | schematic |
-| band_low_ecg | at most 0.7 Hz | 0.0016 Hz | 0.186 Hz (ff_hot) | schematic |
-| band_low_emg | at most 0.7 Hz | 0.0016 Hz | 0.186 Hz (ff_hot) | schematic |
-| noise_ecg (stretch 4) | at most 6 uVrms | 2.85 uVrms | 3.09 uVrms (ss_hot) | schematic, with the junction share calculated |
-| supply_rejection (stretch 60) | at least 46 dB | 81.7 dB | 80.2 dB (ss_cold) | schematic |
-| adc_linearity, 16 kHz and 128 kHz | at most 2 LSB | 1.2 LSB | 1.87 LSB (ff_hot) | schematic |
-| adc_linearity_mismatch, 8 samples | at most 2 LSB | 1.67 LSB (sample 6) | | schematic |
-| adc_offset | reported | -4 LSB | -6.5 LSB (ff_hot) | schematic |
-| adc_gain_error | reported | -17.3 LSB | -19.6 LSB (ff_hot) | schematic |
-| channel_gain | 39.5 to 40.5 dB | 39.77 dB | tt only | schematic |
-| channel_tone | at least 40 dB | 50.0 dB | 48.4 dB (ff_hot) | schematic |
-| power_emg | at most 18 uW | 9.41 uW | tt only | schematic, controller share estimated |
-| lna_stability | at least 60 deg | 89.9 deg | 89.9 deg (ff_hot) | schematic |
-| driver_stability | at least 60 deg | 78.6 deg | 77.3 deg (ff_hot) | schematic |
+| gain_ecg | 39.5 to 40.5 dB | 39.94 dB | 39.94 dB (ss_cold) | extracted LNA |
+| gain_emg | 39.5 to 40.5 dB | 39.95 dB | 39.95 dB (tt) | extracted LNA |
+| band_high_ecg | at least 250 Hz | 397 Hz | 318 Hz (ss_cold) | extracted LNA |
+| band_high_emg | at least 2000 Hz | 2892 Hz | 2292 Hz (ss_cold) | extracted LNA |
+| band_low_ecg | at most 0.7 Hz | 0.0015 Hz | 0.171 Hz (ff_hot) | extracted LNA |
+| band_low_emg | at most 0.7 Hz | 0.0015 Hz | 0.172 Hz (ff_hot) | extracted LNA |
+| noise_ecg (stretch 4) | at most 6 uVrms | 2.87 uVrms | 3.42 uVrms (ff_hot) | extracted LNA, junction shares calculated |
+| supply_rejection (stretch 60) | at least 46 dB | 76.7 dB | 76.4 dB (ss_cold) | extracted LNA, driver schematic |
+| lna_stability | at least 60 deg | 89.9 deg | 89.8 deg (ff_hot) | extracted LNA |
+| settle_stability (own) | at least 60 deg | 78.9 deg | 77.3 deg (ff_hot) | extracted LNA |
+| settle_time (own) | at most 5 ms | 1.18 ms | not settled in ECG at ff_hot (24.5 ms, the run length) | extracted LNA, pending |
+| settle_release_offset (own) | at most 5 mV | 3.03 mV | 6.85 mV (ff_hot, ECG) | extracted LNA, pending |
+| lna_out_coupling (own) | at most 1.5 fF | 0.31 fF | 0.31 fF | extracted LNA |
+| lna_gain_emg (signoff/lna.toml) | 39.5 to 40.5 dB | 39.95 dB | 39.95 dB (tt) | extracted LNA |
+| adc_linearity, 16 kHz and 128 kHz | at most 2 LSB | 0.8 LSB | 1.33 LSB (ff_hot) | schematic |
+| adc_linearity_margin (own) | at most 1.5 LSB | 0.8 LSB | 1.33 LSB (ff_hot) | schematic |
+| adc_linearity_mismatch, 8 samples at tt | at most 2 LSB | 1.33 LSB (samples 5 and 7) | | schematic |
+| adc_first_conversion (own) | at most 1 LSB | 0 LSB | 1 LSB (ss_cold) | schematic |
+| adc_offset | reported | -6 LSB | -8.5 LSB (ff_hot) | schematic |
+| adc_gain_error | reported | -19.6 LSB | -19.6 LSB (tt, ss_cold) | schematic |
+| driver_stability | at least 60 deg | 75.7 deg | 74.1 deg (ff_hot) | schematic |
 | reference_startup | at most 500 us | 204 us | 206 us (ss_cold) | schematic |
+| channel_gain | 39.5 to 40.5 dB | 39.77 dB | tt only | extracted LNA, other blocks schematic |
+| channel_tone | at least 40 dB | 51.3 dB | 51.0 dB (ss_cold) | extracted LNA, other blocks schematic |
+| power_emg | at most 18 uW | 11.41 uW | tt only | extracted LNA, other blocks schematic, controller share estimated |
 | sndr_model, model_gain | | not built | | model |
 | logic_bench, logic_reset | | not built | | logic |
 | flow_violations, flow_setup_slack, flow_hold_slack | | not run | | flow |
 
-The power at tt is 7.67 uW from VDD, 1.49 uW from VREF and 0.25 uW for the controller, the last
+signoff/lna.toml passes DRC in both decks and LVS on the drawn core (0.215 mm2), and the planted
+missing C2 unit fails LVS as it must. The power at tt is 8.71 uW from VDD, 2.45 uW from VREF and 0.25 uW for the controller, the last
 from OpenSTA with the tt library on the synthesised netlist and the activity of the same run. The
-channel tone reads 146.2 mV at the driver input for a 1.5 mV electrode tone. f_L moves by under
-1 percent when gmin is lowered a further decade (0.73 percent at tt, under 0.01 percent at ss_hot
-and ff_hot, doc/gmin_sweep.txt from `make gmin`). At 0 C the LNA decks cannot solve their
-operating point at that gmin, so the ss_cold runs use 1e-12 S, which only adds conductance across
-the stacks. The ss_cold f_L of 0.085 Hz is therefore an upper bound
-(doc/failures/lna-operating-point-gmin.rst).
+channel tone reads 146.1 mV at the driver input for a 1.5 mV electrode tone.
 
-The channel bench takes about 27 minutes a corner on one core (1644 s at tt in that run), over
-the 10 minutes aimed at, and the whole run took 35 minutes on 8 cores. The attempts to shorten it
-are in doc/failures/channel-bench-run-time.rst.
+f_L moves by under 1 percent when gmin is lowered a further decade (doc/gmin_sweep.txt from
+`make gmin`, on the schematic LNA). At 0 C the LNA decks cannot solve their operating point at
+that gmin, so the ss_cold runs use 1e-12 S, which only adds conductance across the stacks. The
+ss_cold f_L of 0.079 Hz is therefore an upper bound (doc/failures/lna-operating-point-gmin.rst).
+
+On the extracted LNA the ECG chain does not settle within 10 mV at ff_hot after a 300 mV
+electrode step, and its release offset there is 6.85 mV. The schematic meets both rows. The
+attempts and what is left are in doc/failures/lna-settle-extracted.rst, and the crossings in
+doc/crossings.rst show the same drift.
+
+The clean-clone CI of commit 48ac0ea took 22 minutes of wall time on 8 cores and 158
+CPU-minutes (user and system), against a budget of 180. The channel bench on the extracted LNA
+takes about 20 minutes a corner on one core with KLU (doc/failures/channel-bench-run-time.rst).
 
 ## Blocks
 
@@ -110,7 +125,7 @@ whole run ends in SIGNOFF OPEN.
 Two commands do all the set-up they need:
 
 ```
-make tone     # the channel tone at typical (about 7 minutes): amplitude, gain and SNDR
+make tone     # the channel tone at typical (about 20 minutes): amplitude, gain and SNDR
 make test     # unit tests of the measurement code
 ```
 
