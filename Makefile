@@ -8,7 +8,7 @@ BENCHES := lna_ac lna_noise lna_stb lna_settle psrr driver_stb ref_startup adc_d
 export PDK_ROOT
 export TMPDIR := /tmp
 
-.PHONY: all rtl layout plots test signoff tone gmid gmin crossings pending clean $(addprefix sim-,$(BENCHES))
+.PHONY: all rtl logic layout plots test signoff tone gmid gmin crossings pending clean $(addprefix sim-,$(BENCHES))
 
 all: rtl
 
@@ -24,6 +24,10 @@ build/rtl/sar_ctrl.synth.v: rtl/sar_ctrl.sv
 	yosys -q -l build/rtl/synth.log -p "read_slang $<; synth -top sar_ctrl; \
 	  dfflibmap -liberty $(LIBERTY); abc -liberty $(LIBERTY); opt_clean; \
 	  write_verilog -noattr $@"
+
+# sar_ctrl in the converter model, and its reset test, compiled from the sources by the bench
+logic:
+	signoff sim $(CONFIG) logic --out build/logic
 
 # LAYOUT
 # The drawn LNA core, from the Magic script; signoff runs DRC, LVS and extraction on the GDS.
