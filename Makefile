@@ -8,7 +8,7 @@ BENCHES := lna_ac lna_noise lna_stb lna_settle psrr driver_stb ref_startup adc_d
 export PDK_ROOT
 export TMPDIR := /tmp
 
-.PHONY: all rtl logic layout plots test signoff tone gmid gmin crossings pending clean $(addprefix sim-,$(BENCHES))
+.PHONY: all rtl logic layout datasheet-plots plots test signoff tone gmid gmin crossings pending clean $(addprefix sim-,$(BENCHES))
 
 all: rtl
 
@@ -88,3 +88,9 @@ crossings: rtl layout
 
 clean:
 	rm -rf build
+
+# DATASHEET CURVES
+# From the run folders of a whole signoff run; RUN names that run in the plots.
+RUN ?= local run
+datasheet-plots:
+	$(PYTHON) doc/plot_datasheet.py build/signoff/hopewell/spec doc "$(RUN)"

@@ -66,6 +66,7 @@ set out_dc_emg = "$&out_dc_emg"
 ac dec 20 1e-6 1e5
 let gain_ecg = vdb(out_ecg)
 let gain_emg = vdb(out_emg)
+wrdata lna_ac_response.txt gain_ecg gain_emg
 meas ac gain_ecg_db find gain_ecg at=20
 meas ac gain_emg_db find gain_emg at=20
 let edge_ecg = gain_ecg_db - 3

@@ -67,6 +67,8 @@ set kelvin = "$&kelvin"
 
 * SIMULATED NOISE
 noise v(out_ecg) vsig_ecg dec 20 0.7 250 1
+setplot noise1
+wrdata lna_noise_density.txt inoise_spectrum
 setplot noise2
 let simulated = inoise_total
 print all > noise_devices.txt
