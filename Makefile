@@ -8,7 +8,7 @@ BENCHES := lna_ac lna_noise lna_stb lna_settle psrr driver_stb ref_startup adc_d
 export PDK_ROOT
 export TMPDIR := /tmp
 
-.PHONY: all rtl layout plots test signoff tone gmid gmin crossings pending clean $(addprefix sim-,$(BENCHES))
+.PHONY: all rtl layout flow plots test signoff tone gmid gmin crossings pending clean $(addprefix sim-,$(BENCHES))
 
 all: rtl
 
@@ -24,6 +24,19 @@ build/rtl/sar_ctrl.synth.v: rtl/sar_ctrl.sv
 	yosys -q -l build/rtl/synth.log -p "read_slang $<; synth -top sar_ctrl; \
 	  dfflibmap -liberty $(LIBERTY); abc -liberty $(LIBERTY); opt_clean; \
 	  write_verilog -noattr $@"
+
+# FLOW
+# The channel bench takes the controller's power from the routed netlist and SPEF, so this runs
+# before sign-off. The stock flow does not rebuild on a change to config.mk, so every rebuild
+# starts from an empty folder.
+FLOW_RESULTS := build/flow/results/sky130hd/sar_ctrl/base
+
+flow: $(FLOW_RESULTS)/6_final.spef
+
+$(FLOW_RESULTS)/6_final.spef: flow/run.sh flow/config.mk flow/sar_ctrl.sdc rtl/sar_ctrl.sv
+	rm -rf build/flow
+	bash flow/run.sh build/flow
+	test -s $@ && test -s $(FLOW_RESULTS)/6_final.v
 
 # LAYOUT
 # The drawn LNA core, from the Magic script; signoff runs DRC, LVS and extraction on the GDS.

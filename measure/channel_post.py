@@ -9,7 +9,9 @@ from . import logic_power, sinefit
 from .figures import MeasureError, print_figure, read_pairs, read_table
 
 CODES = 1024
-NETLIST = "build/rtl/sar_ctrl.synth.v"
+ROUTED = Path("build/flow/results/sky130hd/sar_ctrl/base")
+NETLIST = ROUTED / "6_final.v"
+SPEF = ROUTED / "6_final.spef"
 STIMULUS_KEYS = ("tone_v", "tone_hz", "sample_hz", "clk_hz", "vref", "skip", "count", "vdd_uw", "vref_uw")
 
 
@@ -50,7 +52,7 @@ def main(folder, root, corner):
     codes = read_table(folder / "sar_codes.txt", 2)
     figures = tone_figures(stimulus, codes)
 
-    report = logic_power.run(folder, Path(root) / NETLIST, corner, 1e9 / stimulus["clk_hz"])
+    report = logic_power.run(folder, Path(root) / NETLIST, Path(root) / SPEF, corner, 1e9 / stimulus["clk_hz"])
     logic_uw, _ = logic_power.parse_report(report)
     figures.update(power_figures(stimulus, logic_uw))
 

@@ -1,4 +1,4 @@
-"""Controller power from OpenSTA on the synthesised netlist, with the activity of one co-simulated run."""
+"""Controller power from OpenSTA on the routed netlist and its parasitics, with the activity of one co-simulated run."""
 
 import os
 import re
@@ -6,6 +6,7 @@ import subprocess
 from pathlib import Path
 
 from .figures import MeasureError
+from .flow_figures import ANNOTATION_TCL
 
 LIBRARY_DIR = "sky130A/libs.ref/sky130_fd_sc_hd/lib"
 
@@ -19,6 +20,7 @@ CORNER_LIBERTY = {
 
 TOTAL_LINE = re.compile(r"^Total\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)")
 ANNOTATED_LINE = re.compile(r"Annotated\s+(\d+)\s+pin activities")
+UNANNOTATED_LINE = re.compile(r"^loaded_unannotated_drivers\s+(\d+)\s*$", re.MULTILINE)
 
 
 def vcd_scope(vcd_path, module_port="COMP"):
@@ -38,24 +40,27 @@ def vcd_scope(vcd_path, module_port="COMP"):
     raise MeasureError(f"{vcd_path}: no scope below the top declares {module_port}")
 
 
-def write_script(folder, netlist, liberty, vcd, scope, period_ns):
+def write_script(folder, netlist, spef, liberty, vcd, scope, period_ns):
     script = Path(folder) / "logic_power.tcl"
     script.write_text(
         f"read_liberty {liberty}\n"
         f"read_verilog {netlist}\n"
         "link_design sar_ctrl\n"
         f"create_clock -name clk -period {period_ns} [get_ports CLK]\n"
+        "set_propagated_clock [all_clocks]\n"
+        f"read_spef {spef}\n"
+        + ANNOTATION_TCL +
         f"read_vcd -scope {scope} {vcd}\n"
         "report_power\n"
     )
     return script
 
 
-def run(folder, netlist, corner, period_ns, pdk_root=None):
+def run(folder, netlist, spef, corner, period_ns, pdk_root=None):
     folder = Path(folder)
-    netlist = Path(netlist)
+    netlist, spef = Path(netlist), Path(spef)
     vcd = folder / "sar_ctrl.vcd"
-    for needed in (netlist, vcd):
+    for needed in (netlist, spef, vcd):
         if not needed.is_file():
             raise MeasureError(f"{needed} is missing")
     if corner not in CORNER_LIBERTY:
@@ -65,10 +70,10 @@ def run(folder, netlist, corner, period_ns, pdk_root=None):
         raise MeasureError("PDK_ROOT is not set")
     liberty = Path(pdk_root) / LIBRARY_DIR / CORNER_LIBERTY[corner]
 
-    script = write_script(folder, netlist.resolve(), liberty, vcd.resolve(), vcd_scope(vcd), period_ns)
+    script = write_script(folder, netlist.resolve(), spef.resolve(), liberty, vcd.resolve(), vcd_scope(vcd), period_ns)
     report = folder / "logic_power.rpt"
     result = subprocess.run(
-        ["sta", "-no_init", "-no_splash", "-exit", str(script)],
+        ["sta", "-no_init", "-no_splash", "-exit", str(script.resolve())],
         capture_output=True, text=True, cwd=folder, timeout=600,
     )
     report.write_text(result.stdout + result.stderr)
@@ -85,6 +90,9 @@ def parse_report(report):
     text = report.read_text()
     if re.search(r"^Error", text, re.MULTILINE):
         raise MeasureError(f"{report} reports an error")
+    unannotated = UNANNOTATED_LINE.findall(text)
+    if len(unannotated) != 1 or int(unannotated[0]) != 0:
+        raise MeasureError(f"{report}: the parasitics do not cover every loaded net")
     annotated = ANNOTATED_LINE.search(text)
     totals = [TOTAL_LINE.match(line) for line in text.splitlines()]
     totals = [match for match in totals if match]

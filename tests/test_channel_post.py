@@ -73,11 +73,14 @@ def test_missing_logic_report_fails(tmp_path):
         logic_power.parse_report(tmp_path / "logic_power.rpt")
 
 
-@pytest.mark.parametrize("damage", ["Annotated 212", "Total ", "Annotated 0 pin"])
+@pytest.mark.parametrize("damage", ["Annotated 212", "Total ", "loaded_unannotated", "Annotated 0 pin",
+                                    "loaded_unannotated_drivers 5"])
 def test_garbled_logic_report_fails(tmp_path, damage):
     text = (CASES / "logic_power_tt.rpt").read_text()
     if damage == "Annotated 0 pin":
         text = text.replace("Annotated 212 pin", damage)
+    elif damage == "loaded_unannotated_drivers 5":
+        text = text.replace("loaded_unannotated_drivers 0", damage)
     else:
         text = "\n".join(line for line in text.splitlines() if not line.startswith(damage))
     report = tmp_path / "logic_power.rpt"
@@ -86,14 +89,30 @@ def test_garbled_logic_report_fails(tmp_path, damage):
         logic_power.parse_report(report)
 
 
-def test_post_fails_without_activity(tmp_path):
-    # a run folder with codes and stimulus but no controller activity dump
-    (tmp_path / "channel_stim.txt").write_text("\n".join(f"{key} {value}" for key, value in stimulus().items()))
-    (tmp_path / "sar_codes.txt").write_text("\n".join(f"{t} {c}" for t, c in codes_for(100)))
-    netlist = tmp_path / "sar_ctrl.synth.v"
-    netlist.write_text("module sar_ctrl; endmodule\n")
-    with pytest.raises(MeasureError):
-        channel_post.main(tmp_path, tmp_path, "tt")
+def channel_run(tmp_path, leave_out):
+    # a channel run folder and a routed controller, less one of its inputs
+    folder = tmp_path / "run"
+    folder.mkdir()
+    (folder / "channel_stim.txt").write_text("\n".join(f"{key} {value}" for key, value in stimulus().items()))
+    (folder / "sar_codes.txt").write_text("\n".join(f"{t} {c}" for t, c in codes_for(100)))
+    (tmp_path / channel_post.ROUTED).mkdir(parents=True)
+    inputs = {
+        "activity": (folder / "sar_ctrl.vcd", (CASES / "controller.vcd").read_text()),
+        "netlist": (tmp_path / channel_post.NETLIST, "module sar_ctrl; endmodule\n"),
+        "spef": (tmp_path / channel_post.SPEF, "*SPEF \"IEEE 1481-1998\"\n"),
+    }
+    for name, (path, text) in inputs.items():
+        if name != leave_out:
+            path.write_text(text)
+    return folder
+
+
+@pytest.mark.parametrize("leave_out, name", [("activity", "sar_ctrl.vcd"), ("netlist", "6_final.v"),
+                                             ("spef", "6_final.spef")])
+def test_post_fails_without_an_input(tmp_path, leave_out, name):
+    folder = channel_run(tmp_path, leave_out)
+    with pytest.raises(MeasureError, match=name):
+        channel_post.main(folder, tmp_path, "tt")
 
 
 def test_scope_of_controller():
