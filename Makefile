@@ -8,7 +8,7 @@ BENCHES := lna_ac lna_noise lna_stb lna_settle psrr driver_stb ref_startup adc_d
 export PDK_ROOT
 export TMPDIR := /tmp
 
-.PHONY: all rtl logic layout datasheet-plots plots test signoff tone gmid gmin crossings pending clean $(addprefix sim-,$(BENCHES))
+.PHONY: all rtl logic flow layout datasheet-plots plots test signoff tone gmid gmin crossings pending clean $(addprefix sim-,$(BENCHES))
 
 all: rtl
 
@@ -28,6 +28,19 @@ build/rtl/sar_ctrl.synth.v: rtl/sar_ctrl.sv
 # sar_ctrl in the converter model, and its reset test, compiled from the sources by the bench
 logic:
 	signoff sim $(CONFIG) logic --out build/logic
+
+# FLOW
+# The channel bench takes the controller's power from the routed netlist and SPEF, so this runs
+# before sign-off. The stock flow does not rebuild on a change to config.mk, so every rebuild
+# starts from an empty folder.
+FLOW_RESULTS := build/flow/results/sky130hd/sar_ctrl/base
+
+flow: $(FLOW_RESULTS)/6_final.spef
+
+$(FLOW_RESULTS)/6_final.spef: flow/run.sh flow/config.mk flow/sar_ctrl.sdc rtl/sar_ctrl.sv
+	rm -rf build/flow
+	bash flow/run.sh build/flow
+	test -s $@ && test -s $(FLOW_RESULTS)/6_final.v
 
 # LAYOUT
 # The drawn LNA core, from the Magic script; signoff runs DRC, LVS and extraction on the GDS.
@@ -50,17 +63,17 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # SIGN-OFF
-signoff: rtl
+signoff: rtl layout flow
 	signoff run $(CONFIG)
 
 pending:
 	@cat signoff/pending
 
 # BENCHES
-$(addprefix sim-,$(BENCHES)): sim-%: rtl
+$(addprefix sim-,$(BENCHES)): sim-%: rtl layout flow
 	signoff sim $(CONFIG) $* --corner $(CORNER)
 
-tone: rtl
+tone: rtl layout flow
 	signoff sim $(CONFIG) channel --corner tt | grep -E "amplitude_mv|sndr_db|gain_db|power_uw|channel tt"
 
 # SIZING TABLES
