@@ -37,10 +37,12 @@ says so.
      - The channel's power row counted only the transistors, since the co-simulated controller
        draws nothing in ngspice.
      - medium
-     - The channel bench's post script adds the controller's power from OpenSTA on the
-       synthesised netlist with the activity of the same run, and prints both parts.
+     - The channel bench's post script adds the controller's power from OpenSTA on the routed
+       netlist with its SPEF (`make flow`), with the activity of the same run, and prints both
+       parts.
      - power_emg at tt. tests/test_channel_post.py shows that a missing or garbled logic
-       report, or a run with no activity dump, fails the post script.
+       report, a run with no activity dump, or a missing routed netlist or SPEF fails the post
+       script.
    * - DR4
      - OUT coupling to the inverting input in a shared array adds to C2. 5 fF costs 0.45 dB.
      - high
@@ -152,7 +154,9 @@ says so.
        is distortion that a small-signal model cannot show.
      - medium
      - The model takes the driver's static transfer from a .dc sweep over the whole range.
-     - Not covered yet. It comes with the model.
+     - The model bench sweeps adc_driver from 0.08 to 1.12 V at the corner and sample of each
+       run (benches/model_driver.sp), and the model follows that table
+       (model/driver_model.sv), so the -1 dBFS tone of sndr_model meets the driver's bow.
    * - DR16
      - CI took 173 CPU-minutes before layout, model or flow, more than a 2-core machine can run
        in 120 minutes once those are added.
@@ -184,7 +188,10 @@ says so.
        was allowed, which leaves the total at 53.9 dB against 54.
      - medium
      - The static line holds only near 0.8 LSB of endpoint deviation at the EMG rate.
-     - adc_linearity at 128 kHz. The model's printed budget comes with the model.
+     - adc_linearity_emg (the endpoint deviation at 128 kHz, at most 1.5 LSB at every corner).
+       The model bench prints the budget's lines beside the total (quantisation_lsb_rms,
+       static_lsb_rms, comparator_noise_lsb_rms, rest_lsb_rms, total_lsb_rms), and
+       model_static holds the static line at 0.25 LSB rms at every corner and sample.
    * - DR20
      - The settle rows allowed 20 mV after release but asked for 10 mV in 5 ms, so the offset
        limit never bound.

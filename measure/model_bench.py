@@ -95,6 +95,8 @@ def read_block_log(text, required, tagged, where):
 def run_block(folder, root, name, header, netlist):
     deck, required, tagged = BLOCK_RUNS[name]
     title, body = (root / deck).read_text().split("\n", 1)
+    # the run's netlist stands in for the deck's own copies of the cells, as in signoff's decks
+    body = "\n".join(line for line in body.splitlines() if not line.lower().startswith(".include cells/"))
     (folder / f"{name}.sp").write_text(f"{title}\n.include {header}\n.include {netlist}\n{body}")
     run = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
     log = folder / f"{name}.log"
