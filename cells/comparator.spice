@@ -5,11 +5,17 @@ XMCKP CLKB CLK VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 p
 XMCKN CLKB CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ minimum
 
 * TAIL
-XMTAIL TAIL CLKB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ decides within 10 ns at tt
+XMTAIL TAIL CLKB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ full drive, decides within 20 ns at tt
 
 * INPUT PAIR
-XMINP DRP INP TAIL VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 2 um2, offset sigma near 5 mV
-XMINN DRN INN TAIL VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 2 um2, offset sigma near 5 mV
+XMINP DRP INP TAIL VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ 8 um2, offset sigma near 3 mV
+XMINN DRN INN TAIL VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ 8 um2, offset sigma near 3 mV
+
+* INTEGRATING CAPACITORS
+* The noise is set by the drain capacitance and the pair's inversion level, not by the current,
+* so the tail stays strong and the decision short, which keeps the transient benches fast.
+XCIP DRP VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6   $ about 75 fF, input noise under 0.25 mV rms
+XCIN DRN VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6   $ about 75 fF, input noise under 0.25 mV rms
 
 * LATCH
 XMLPP LATP LATN DRP VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ regeneration

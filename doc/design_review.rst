@@ -140,7 +140,10 @@ says so.
        transient cannot show it.
      - high
      - A comparator noise budget of 0.3 mV rms, estimated from .noise and taken by the model.
-     - Not covered yet. The comparator noise bench comes with the model.
+     - comparator_noise (an estimate, at most 0.3 mV rms at every corner). The first cut read
+       0.32 to 0.84 mV. The pair is now 8/1 um with about 75 fF on each drain, and the model
+       bench takes the estimate at each corner and sample into sndr_model
+       (doc/failures/comparator-noise.rst).
    * - DR14
      - At ff_hot and 16 kHz the endpoint deviation was 1.87 LSB against 2, from a step at the MSB
        transition that the 128 kHz run did not show.

@@ -118,7 +118,8 @@ sizing/tables/ from sizing/gmid_sweep.sp through sizing/gmid_table.py).
 ## Using it
 
 The project needs `signoff`, the sign-off command installed on the design machines, together with
-ngspice 45 with d_cosim, Icarus Verilog, Yosys, OpenSTA and the sky130A kit under $PDK_ROOT.
+ngspice 45 with d_cosim, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts in
+$FLOW_HOME, OpenSTA, Magic, Netgen, KLayout and the sky130A kit under $PDK_ROOT.
 Only a run whose last line is SIGNOFF PASS is signed off. While rows stand in signoff/pending a
 whole run ends in SIGNOFF OPEN.
 
@@ -131,14 +132,16 @@ make test     # unit tests of the measurement code
 
 Other targets: `make signoff` (the whole sign-off, as CI runs it), `make sim-BENCH CORNER=...`
 (one bench at one corner), `make layout` and `make plots` (the drawn LNA core and its picture),
+`make flow` (sar_ctrl through the stock OpenROAD flow into build/flow), `make logic` (the logic
+bench), `make datasheet-plots RUN="..."` (the datasheet's curves from build/signoff),
 `make crossings` (the short benches at the crossing corners, outside CI, doc/crossings.rst),
 `make gmin` (f_L with gmin moved a further decade at the hot corners), `make gmid`, `make rtl`
 and `make pending`.
 
 ## Benches
 
-Every bench is a plain ngspice deck in benches/ that signoff runs at tt, ss_cold, ss_hot and
-ff_hot. The corners are 1.8 V and 27 C, 1.6 V and 0 C, 1.6 V and 70 C, and 2.0 V and 70 C, with
+Every bench but model, logic and flow is a plain ngspice deck in benches/ that signoff runs at
+tt, ss_cold, ss_hot and ff_hot. The corners are 1.8 V and 27 C, 1.6 V and 0 C, 1.6 V and 70 C, and 2.0 V and 70 C, with
 resistors and capacitors high at ss and low at ff. VREF is 1.2 V at every corner.
 
 | bench | what it does |
@@ -152,13 +155,48 @@ resistors and capacitors high at ss and low at ff. VREF is 1.2 V at every corner
 | ref_startup | reference current settling after VDD rises from 0 V, fast and slow ramps |
 | adc_dc | sixteen levels at the driver input in alternating order at 16 kHz and 128 kHz CLK; endpoint-fit deviation, offset, gain error, driver offset, and the first conversion after each step of 0.5 V or more at 128 kHz against the settled code of the same level |
 | channel | 1.5 mV tone at 200 Hz from the electrode model in EMG, 40 conversions (one tone period at 8 kS/s) after two settling frames, sine fit of the codes, power |
+| comparator_noise | the comparator's input-referred noise, an estimate from .noise at its integrating operating point referred over the integration time, which a transient of the same deck measures |
+| model | block runs at the corner and sample (LNA .ac and .noise in EMG, driver .dc, comparator offset and noise estimate, each DAC capacitor's share of the top plate), then the model in Icarus: SNDR of a -1 dBFS 99.6 Hz tone at the driver input (4096 codes at 8 kS/s) with the budget's lines, and the gain of the channel bench's electrode tone |
+| logic | command, no corners: the self-checking testbench of sar_ctrl around the model's converter at both clock rates, and the reset test that counts X and Z at every output |
+| flow | command, no corners: the stock OpenROAD flow on sar_ctrl (sky130_fd_sc_hd), routing, antenna, KLayout and electrical violations, and setup and hold slack at the slow and fast corners with a 5% derate |
 | lna_gmin | f_L at gmin 1e-20 and 1e-21 S (run by `make gmin`, holds no row) |
 
-The sine fit, endpoint fit and power sum are in measure/, with tests in tests/. The channel's
-power is the transistors' VDD and VREF power averaged over the 40 judged conversions, plus the
-controller's power from OpenSTA on the synthesised netlist (build/rtl/sar_ctrl.synth.v) with the
-activity that the co-simulated controller dumped in the same run. The controller's share is an
-estimate and is printed on its own.
+The sine fit, endpoint fit, spectrum and power sum are in measure/, with tests in tests/. The
+channel's power is the transistors' VDD and VREF power averaged over the 40 judged conversions,
+plus the controller's power from OpenSTA on the routed netlist with its SPEF (`make flow`, which
+.ci/run runs before sign-off) with the activity that the co-simulated controller dumped in the
+same run. The controller's share is an estimate and is printed on its own.
+
+## Model
+
+The real-number model in model/ is timed SystemVerilog that runs in Icarus around the real
+rtl/sar_ctrl.sv. Each block is written as its equation, with values that the model bench
+measures at the same corner and mismatch sample:
+
+| file | block | values from |
+|---|---|---|
+| model/electrode_source.sv | differential tone on the 300 mV electrode offset | the channel bench's stimulus |
+| model/lna_model.sv | midband gain, first-order f_L and f_H, white input noise of the measured power | benches/model_lna.sp (.ac and .noise, EMG, extracted LNA) |
+| model/driver_model.sv | static transfer, with one draw of the sampling array's kT/C at each input step | benches/model_driver.sp (.dc, 0.08 to 1.12 V) |
+| model/cdac_model.sv | bottom-plate sampling and charge redistribution, each capacitor's own value | benches/model_cdac.sp (each plate's share of the top plate, .ac) |
+| model/comparator_model.sv | decision at each rising CLK edge with offset and seeded Gaussian noise | benches/model_comparator.sp (trip point) and benches/comparator_noise.sp |
+| model/adc_model.sv | sar_ctrl with the array and comparator, and the ideal quantiser | |
+
+Noise comes from $dist_normal with seeds derived from the sample's seed. The model bench prints
+the SNDR budget for the -1 dBFS tone in LSB rms: quantisation (the ideal quantiser on the same
+tone), static error (a run with both noise sources off), comparator noise and the rest (kT/C of
+the array), each from its measured value, and the total from the full run.
+
+The converter model's ports:
+
+| port | direction | type | function |
+|---|---|---|---|
+| CLK | in | logic | conversion clock |
+| RST_N | in | logic | asynchronous reset, active low |
+| VIN | in | real | analog input in volts, sampled at the fall of SAMPLE_TOP |
+| D[9:0] | out | logic | code, registered with VALID |
+| VALID | out | logic | high for one cycle a frame |
+| SAMPLE_IN | out | logic | input tracking phase |
 
 ## Design notes
 
