@@ -75,16 +75,21 @@ module logic_reset_tb;
         return vref * (target + 0.5 + 102.0) / 1228.0;
     endfunction
 
-    task automatic check_conversion(input real level, input string when);
+    // Waits for the next VALID, at most one frame, and counts the check.
+    task automatic await_valid;
         integer cycles;
 
-        vin    = level;
         cycles = 0;
         do begin
             @(posedge clk);
             cycles = cycles + 1;
         end while (valid !== 1'b1 && cycles < FRAME_LIMIT);
         checks = checks + 1;
+    endtask
+
+    task automatic check_conversion(input real level, input string when);
+        vin = level;
+        await_valid;
         if (valid !== 1'b1 || code !== adc.ideal_code(level, vref))
             fail($sformatf("code %s: VIN %.4f V gave %0d, expected %0d", when, level, code, adc.ideal_code(level, vref)));
     endtask
@@ -93,14 +98,7 @@ module logic_reset_tb;
     // Reset is asserted a quarter cycle into the high phase and released on
     // the next rising edge, away from the falling edge on which the registers move.
     task automatic reset_in_cycle(input integer cycle);
-        integer cycles;
-
-        cycles = 0;
-        do begin
-            @(posedge clk);
-            cycles = cycles + 1;
-        end while (valid !== 1'b1 && cycles < FRAME_LIMIT);
-        checks = checks + 1;
+        await_valid;
         if (valid !== 1'b1)
             fail("no VALID ahead of a reset in the frame");
 

@@ -166,8 +166,10 @@ says so.
      - high
      - A CI budget of 180 CPU-minutes. The channel bench judges 40 conversions of a 200 Hz tone,
        one whole period, and adc_dc judges the first conversion in frames it already simulates.
-     - The wall and CPU time of the clean-clone CI run are in the README (158 CPU-minutes and
-       22 minutes on 8 cores). The first run with every LNA row on the extracted netlist took
+     - The wall and CPU time of the clean-clone CI run are in the README. With the model, the
+       flow, the logic bench and the comparator noise bench added, the clean-clone CI of
+       d293c1a took 218 CPU-minutes and 33 minutes on 8 cores, so the budget is not met and
+       stands in signoff/pending (ci_cpu_budget). Before those it was 158 CPU-minutes. The first run with every LNA row on the extracted netlist took
        251 CPU-minutes, and KLU in the channel and settle decks brought it inside the budget
        (doc/failures/channel-bench-run-time.rst).
    * - DR17

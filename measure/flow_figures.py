@@ -6,6 +6,7 @@ import sys
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
+from . import sta
 from .figures import MeasureError, print_figure, to_number
 
 DESIGN = "sar_ctrl"
@@ -181,23 +182,13 @@ def run_timing(folder, corner, liberty, netlist, spef, sdc):
             raise MeasureError(f"{needed} is missing")
     inputs = [Path(path).resolve() for path in (liberty, netlist, spef, sdc)]
     script = write_timing_script(folder, corner, *inputs).resolve()
-    report = Path(folder) / f"timing_{corner}.rpt"
-    result = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)],
-                            capture_output=True, text=True, cwd=folder, timeout=600)
-    report.write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise MeasureError(f"OpenSTA failed at the {corner} corner, see {report}")
-    return report
+    return sta.run(script, folder, Path(folder) / f"timing_{corner}.rpt", f"at the {corner} corner")
 
 
 def parse_timing(report):
     """Worst setup and hold slack in ns and the count of slew, load and fanout violations of one corner."""
     report = Path(report)
-    if not report.is_file():
-        raise MeasureError(f"{report} is missing")
-    text = report.read_text()
-    if re.search(r"^Error", text, re.MULTILINE):
-        raise MeasureError(f"{report} reports an error")
+    text = sta.read_report(report)
     values = {}
     for line in text.splitlines():
         match = TIMING_LINE.match(line)

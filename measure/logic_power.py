@@ -2,9 +2,9 @@
 
 import os
 import re
-import subprocess
 from pathlib import Path
 
+from . import sta
 from .figures import MeasureError
 from .flow_figures import ANNOTATION_TCL
 
@@ -71,25 +71,13 @@ def run(folder, netlist, spef, corner, period_ns, pdk_root=None):
     liberty = Path(pdk_root) / LIBRARY_DIR / CORNER_LIBERTY[corner]
 
     script = write_script(folder, netlist.resolve(), spef.resolve(), liberty, vcd.resolve(), vcd_scope(vcd), period_ns)
-    report = folder / "logic_power.rpt"
-    result = subprocess.run(
-        ["sta", "-no_init", "-no_splash", "-exit", str(script.resolve())],
-        capture_output=True, text=True, cwd=folder, timeout=600,
-    )
-    report.write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise MeasureError(f"OpenSTA failed, see {report}")
-    return report
+    return sta.run(script.resolve(), folder, folder / "logic_power.rpt", "on the controller's power")
 
 
 def parse_report(report):
     """Total power in uW and the count of annotated pins; any other shape of report is an error."""
     report = Path(report)
-    if not report.is_file():
-        raise MeasureError(f"{report} is missing")
-    text = report.read_text()
-    if re.search(r"^Error", text, re.MULTILINE):
-        raise MeasureError(f"{report} reports an error")
+    text = sta.read_report(report)
     unannotated = UNANNOTATED_LINE.findall(text)
     if len(unannotated) != 1 or int(unannotated[0]) != 0:
         raise MeasureError(f"{report}: the parasitics do not cover every loaded net")

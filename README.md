@@ -20,11 +20,12 @@ diode-connected pfet_01v8 with their wells tied to their own nodes.
 
 ## Results
 
-The figures come from the clean-clone CI run of 2026-12-24 (`.ci/run`, which runs
-`signoff run signoff/lna.toml` and `signoff run signoff/hopewell.toml`). The LNA is simulated
+The figures come from the clean-clone CI run of commit d293c1a on 2026-12-24 (`.ci/run`, which
+runs `signoff run signoff/lna.toml` and `signoff run signoff/hopewell.toml`). The LNA is simulated
 from its drawn core, extracted with capacitance only, and the other blocks from their schematics.
 The worst corner is the one nearest the limit. Rows still open are in signoff/pending, and the
-channel stays SIGNOFF OPEN while they stand.
+channel stays SIGNOFF OPEN while they stand. doc/datasheet.md and doc/datasheet_rows.md give the
+minimum, typical and maximum of every row from the same run.
 
 | row | limit | tt | worst (corner) | source |
 |---|---|---|---|---|
@@ -32,7 +33,7 @@ channel stays SIGNOFF OPEN while they stand.
 | gain_emg | 39.5 to 40.5 dB | 39.95 dB | 39.95 dB (tt) | extracted LNA |
 | band_high_ecg | at least 250 Hz | 397 Hz | 318 Hz (ss_cold) | extracted LNA |
 | band_high_emg | at least 2000 Hz | 2892 Hz | 2292 Hz (ss_cold) | extracted LNA |
-| band_low_ecg | at most 0.7 Hz | 0.0015 Hz | 0.171 Hz (ff_hot) | extracted LNA |
+| band_low_ecg | at most 0.7 Hz | 0.0015 Hz | 0.172 Hz (ff_hot) | extracted LNA |
 | band_low_emg | at most 0.7 Hz | 0.0015 Hz | 0.172 Hz (ff_hot) | extracted LNA |
 | noise_ecg (stretch 4) | at most 6 uVrms | 2.87 uVrms | 3.42 uVrms (ff_hot) | extracted LNA, junction shares calculated |
 | supply_rejection (stretch 60) | at least 46 dB | 76.7 dB | 76.4 dB (ss_cold) | extracted LNA, driver schematic |
@@ -42,25 +43,36 @@ channel stays SIGNOFF OPEN while they stand.
 | settle_release_offset (own) | at most 5 mV | 3.03 mV | 6.85 mV (ff_hot, ECG) | extracted LNA, pending |
 | lna_out_coupling (own) | at most 1.5 fF | 0.31 fF | 0.31 fF | extracted LNA |
 | lna_gain_emg (signoff/lna.toml) | 39.5 to 40.5 dB | 39.95 dB | 39.95 dB (tt) | extracted LNA |
-| adc_linearity, 16 kHz and 128 kHz | at most 2 LSB | 0.8 LSB | 1.33 LSB (ff_hot) | schematic |
-| adc_linearity_margin (own) | at most 1.5 LSB | 0.8 LSB | 1.33 LSB (ff_hot) | schematic |
-| adc_linearity_mismatch, 8 samples at tt | at most 2 LSB | 1.33 LSB (samples 5 and 7) | | schematic |
-| adc_first_conversion (own) | at most 1 LSB | 0 LSB | 1 LSB (ss_cold) | schematic |
-| adc_offset | reported | -6 LSB | -8.5 LSB (ff_hot) | schematic |
-| adc_gain_error | reported | -19.6 LSB | -19.6 LSB (tt, ss_cold) | schematic |
+| adc_linearity, 16 kHz and 128 kHz | at most 2 LSB | 0.6 LSB | 1.0 LSB (ff_hot) | schematic |
+| adc_linearity_margin (own) | at most 1.5 LSB | 0.6 LSB | 1.0 LSB (ff_hot) | schematic |
+| adc_linearity_emg, 128 kHz (own) | at most 1.5 LSB | 0.6 LSB | 1.0 LSB (ff_hot) | schematic |
+| adc_linearity_mismatch, 8 samples at tt | at most 2 LSB | 0.6 to 1.13 LSB | | schematic |
+| adc_first_conversion (own) | at most 1 LSB | 0 LSB | 1 LSB | schematic |
+| adc_offset | reported | -5 LSB | -8.5 LSB | schematic |
+| adc_gain_error | reported | -19.6 LSB | -19.6 LSB | schematic |
+| comparator_noise (own) | at most 0.3 mV | 0.136 mV | 0.219 mV (ff_hot) | schematic, estimate from .noise |
 | driver_stability | at least 60 deg | 75.7 deg | 74.1 deg (ff_hot) | schematic |
 | reference_startup | at most 500 us | 204 us | 206 us (ss_cold) | schematic |
-| channel_gain | 39.5 to 40.5 dB | 39.77 dB | tt only | extracted LNA, other blocks schematic |
-| channel_tone | at least 40 dB | 51.3 dB | 51.0 dB (ss_cold) | extracted LNA, other blocks schematic |
-| power_emg | at most 18 uW | 11.41 uW | tt only | extracted LNA, other blocks schematic, controller share estimated |
-| sndr_model, model_gain | | not built | | model |
-| logic_bench, logic_reset | | not built | | logic |
-| flow_violations, flow_setup_slack, flow_hold_slack | | not run | | flow |
+| channel_gain | 39.5 to 40.5 dB | 39.76 dB | tt only | extracted LNA, other blocks schematic |
+| channel_tone | at least 40 dB | 50.1 dB | 50.1 dB (tt) | extracted LNA, other blocks schematic |
+| power_emg | at most 18 uW | 11.73 uW | tt only | extracted LNA, other blocks schematic, controller share estimated |
+| sndr_model, 4 samples at 4 corners | at least 54 dB | 58.9 dB (nominal) | 57.6 dB (ff_hot, sample 1) | model |
+| model_static (own), 4 samples at 4 corners | at most 0.25 LSB rms | 0.13 LSB rms (nominal) | 0.18 LSB rms | model |
+| model_gain | 39.5 to 40.5 dB | 39.78 dB | tt only | model |
+| model_gain_error_db (goal) | at most 0.5 dB | 0.012 dB | tt only | model against channel_gain |
+| logic_bench, logic_reset | 0 | 0 failures in 3669 checks, 0 unknown outputs | | model and RTL in Icarus |
+| flow_violations | 0 | 0 | | routed sar_ctrl |
+| flow_setup_slack, flow_hold_slack | at least 0 ns | 1950 ns, 0.122 ns | slow and fast with 5% derate | routed sar_ctrl |
+
+At tt the model's SNDR budget reads 0.29 LSB rms of quantisation, 0.13 of static error, 0.14 of
+comparator noise (the estimate) and 0.03 of kT/C, 0.36 LSB rms in all, so quantisation and
+comparator noise set it.
 
 signoff/lna.toml passes DRC in both decks and LVS on the drawn core (0.215 mm2), and the planted
-missing C2 unit fails LVS as it must. The power at tt is 8.71 uW from VDD, 2.45 uW from VREF and 0.25 uW for the controller, the last
-from OpenSTA with the tt library on the synthesised netlist and the activity of the same run. The
-channel tone reads 146.1 mV at the driver input for a 1.5 mV electrode tone.
+missing C2 unit fails LVS as it must. The power at tt is 8.78 uW from VDD, 2.45 uW from VREF and 0.50 uW for the controller, the last
+from OpenSTA with the tt library on the routed netlist with its SPEF and the activity of the same
+run. The
+channel tone reads 146.0 mV at the driver input for a 1.5 mV electrode tone.
 
 f_L moves by under 1 percent when gmin is lowered a further decade (doc/gmin_sweep.txt from
 `make gmin`, on the schematic LNA). At 0 C the LNA decks cannot solve their operating point at
@@ -72,9 +84,11 @@ electrode step, and its release offset there is 6.85 mV. The schematic meets bot
 attempts and what is left are in doc/failures/lna-settle-extracted.rst, and the crossings in
 doc/crossings.rst show the same drift.
 
-The clean-clone CI of commit 48ac0ea took 22 minutes of wall time on 8 cores and 158
-CPU-minutes (user and system), against a budget of 180. The channel bench on the extracted LNA
-takes about 20 minutes a corner on one core with KLU (doc/failures/channel-bench-run-time.rst).
+The clean-clone CI of commit d293c1a took 33 minutes of wall time on 8 cores and 218
+CPU-minutes (user and system), against a budget of 180, so the budget is not met and stands in
+signoff/pending. The channel bench on the extracted LNA takes about 27 minutes a corner and
+adc_dc about 6.5 minutes a run under that load (from the run folders' file times), together about 190 CPU-minutes
+(doc/failures/channel-bench-run-time.rst).
 
 ## Blocks
 
@@ -101,7 +115,9 @@ once and the switches open about 1.7 ms later (1.4 ms at ff_hot, 2.0 ms at ss_co
 edge of about 0.2 ms so that the loop takes up their charge.
 
 The comparator compares the top plate TOP with TOP_REF, a copy of the top plate and its switch
-sampled from VCM on the same edge, so VCM's value at the end of sampling cancels.
+sampled from VCM on the same edge, so VCM's value at the end of sampling cancels. Its input pair is
+8/1 um with about 75 fF on each drain, which holds its noise estimate under 0.3 mV rms at every
+corner.
 
 The LNA core is drawn by one Magic script, layout/lna.tcl, which places the kit's device
 generators on fixed tracks: the input pair as a common-centroid array with dummies, C1 and C2 as
