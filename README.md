@@ -85,8 +85,8 @@ attempts and what is left are in doc/failures/lna-settle-extracted.rst, and the 
 doc/crossings.rst show the same drift.
 
 The clean-clone CI of commit d293c1a took 33 minutes of wall time on 8 cores and 218
-CPU-minutes (user and system), against a budget of 180, so the budget is not met and stands in
-signoff/pending. The channel bench on the extracted LNA takes about 27 minutes a corner and
+CPU-minutes (user and system), and that of ce562fa, which gave the same figures, 32 minutes and
+233 CPU-minutes, against a budget of 180. The budget is not met and stands in signoff/pending. The channel bench on the extracted LNA takes about 27 minutes a corner and
 adc_dc about 6.5 minutes a run under that load (from the run folders' file times), together about 190 CPU-minutes
 (doc/failures/channel-bench-run-time.rst).
 
