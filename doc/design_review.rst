@@ -169,8 +169,8 @@ says so.
      - The wall and CPU time of the clean-clone CI run are in the README. With the model, the
        flow, the logic bench and the comparator noise bench added, the clean-clone CI of
        d293c1a took 218 CPU-minutes and 33 minutes on 8 cores (233 and 32 for ce562fa), so the
-       budget is not met and
-       stands in signoff/pending (ci_cpu_budget). Before those it was 158 CPU-minutes. The first run with every LNA row on the extracted netlist took
+       budget is not met and stands in signoff/pending (ci_cpu_budget). Before those it was 158
+       CPU-minutes. The first run with every LNA row on the extracted netlist took
        251 CPU-minutes, and KLU in the channel and settle decks brought it inside the budget
        (doc/failures/channel-bench-run-time.rst).
    * - DR17
