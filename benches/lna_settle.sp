@@ -1,4 +1,4 @@
-lna recovery from a 300 mV electrode step with a 1 ms settle pulse, both modes
+lna recovery from a 300 mV electrode step with a 1 ms settle pulse, both modes, after a power-up pulse
 .include cells/bias_ref.spice
 .include cells/lna.spice
 .include cells/adc_driver.spice
@@ -12,7 +12,14 @@ lna recovery from a 300 mV electrode step with a 1 ms settle pulse, both modes
 .option klu
 
 * STIMULUS
-.param step_time=0.5m step_edge=10u step_v=0.3 pulse_width=1m logic_edge=100n
+* The transient starts from power-up (uic, every node at 0 V), and a power-up pulse holds SETTLE
+* high from 50 us to 0.5 ms, as the host does after power-up, so every chain starts from its
+* switches' release. At gmin 1e-20 the transient's own operating point does not close at the
+* default vntol, and ngspice's fallback left the inverting input 150 mV from VLNA at tt, or failed
+* outright. The switches open about 2 ms after SETTLE falls, and the ECG loop takes some 2 ms more
+* to take up their release (doc/failures/lna-settle-extracted.rst), so the step comes at 10 ms,
+* after the rest level is read.
+.param power_start=50u power_pulse=0.5m step_time=10m step_edge=10u step_v=0.3 pulse_width=1m logic_edge=100n
 
 * SUPPLIES
 Vdd vdd 0 {vdd}
@@ -25,10 +32,14 @@ Vbody body 0 {vdd/2}
 Vstep electrode_p body pwl(0 0 {step_time} 0 {step_time + step_edge} {step_v})
 
 * SETTLE
-Vsettle settle_drive 0 pwl(0 0 {step_time} 0 {step_time + logic_edge} {vdd}
+Vsettle settle_drive 0 pwl(0 0 {power_start} 0 {power_start + logic_edge} {vdd}
++ {power_pulse} {vdd} {power_pulse + logic_edge} 0
++ {step_time} 0 {step_time + logic_edge} {vdd}
 + {step_time + pulse_width} {vdd} {step_time + pulse_width + logic_edge} 0)
 Rsettle settle_drive settle 10k
-Rsettle_free settle_free 0 10k
+Vsettle_free settle_free_drive 0 pwl(0 0 {power_start} 0 {power_start + logic_edge} {vdd}
++ {power_pulse} {vdd} {power_pulse + logic_edge} 0)
+Rsettle_free settle_free_drive settle_free 10k
 
 * ECG CHAIN
 Xbias_ecg vdd 0 vref vcm_ecg vlna_ecg ib_lna_ecg ib_drv_ecg bias_ref
@@ -63,7 +74,8 @@ save vdd out_ecg out_emg out_free vlna_ecg vlna_emg vlna_free xlna_ecg.amp_p xln
 + xlna_ecg.amp_n xlna_emg.amp_n xlna_free.amp_n xlna_ecg.settle_switch_b xlna_emg.settle_switch_b
 
 * OPERATING POINT
-* Below about 1e-16 S (the stacks at 0 C) Newton cannot close at this gmin, and ngspice then
+* The transient starts from power-up, so this operating point is only a check that the chains
+* have one with the inputs at VLNA. Below about 1e-16 S (the stacks at 0 C) Newton cannot close at this gmin, and ngspice then
 * falls back to a slow transient operating point that leaves the inputs far from VLNA. Cold runs
 * therefore start at the default gmin, and the check below retries there whenever the inputs
 * miss VLNA.
@@ -86,14 +98,14 @@ end
 * STEP AND PULSE
 * While SETTLE is high C1 loads the electrode as 21 pF to ground, so INP first falls 134 uV short
 * of the step and creeps up through 51 kohm with the electrode's 2.4 ms time constant, which OUT
-* repeats times 100 after release. The run therefore lasts 25 ms, ten such time constants after
-* release, so that OUT's final level is seen.
+* repeats times 100 after release. The run therefore lasts 24.5 ms past the step, ten such time
+* constants after release, so that OUT's final level is seen.
 * The relaxed vntol would let OUT wander by millivolts, the size of what is judged, so the
 * transient runs at the default.
 option vntol=1e-6
-let tstop = 25m
+let tstop = 34.5m
 let tstep = 10u
-tran $&tstep $&tstop 0 $&tstep
+tran $&tstep $&tstop 0 $&tstep uic
 linearize
 
 * FIGURES
@@ -103,12 +115,12 @@ linearize
 * once their gate drive settle_switch_b is within 10 percent of VDD, about 2 ms after SETTLE
 * falls. The release offset is read 0.1 ms later, when the release transient has died out and
 * little of the electrode's creep has arrived.
-let step_time = 0.5m
-let release_time = 1.5m
+let step_time = 10m
+let release_time = 11m
 let sample = vector(length(time))
 let after_step = time ge step_time
 let final = length(time) - 1
-let rest_window = (time ge 0.3m) and (time lt step_time)
+let rest_window = (time ge 9.5m) and (time lt step_time)
 foreach mode ecg emg
   unlet out rest error outside last_outside settle_ms release_offset_mv closed last_closed open_ms
   let out = v(out_{$mode})

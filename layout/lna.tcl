@@ -187,10 +187,10 @@ proc channel {{first {}} {last {}}} {
 
 # OTA AND BIAS ROWS
 
-# sinks of the fold_p side: three 20 um devices in series, seven in parallel, and a leg switch
+# sinks of the fold_p side: three 3.5/20 um devices in series, and a leg switch
 row 0
 foreach leg {0 1 2 3} {
-    mos nfet_01v8 0.5 20 3 7 [list fold_p "" "" sink_p${leg}_3] VBN1 VSS
+    mos nfet_01v8 3.5 20 3 1 [list fold_p "" "" sink_p${leg}_3] VBN1 VSS
     mos nfet_01v8 2 0.5 1 1 [list sink_p${leg}_3 VSS] [expr {$leg == 0 ? "VDD" : "mode_run"}] VSS
 }
 channel
@@ -198,17 +198,26 @@ channel
 # sinks of the fold_n side
 row 0
 foreach leg {0 1 2 3} {
-    mos nfet_01v8 0.5 20 3 7 [list fold_n "" "" sink_n${leg}_3] VBN1 VSS
+    mos nfet_01v8 3.5 20 3 1 [list fold_n "" "" sink_n${leg}_3] VBN1 VSS
     mos nfet_01v8 2 0.5 1 1 [list sink_n${leg}_3 VSS] [expr {$leg == 0 ? "VDD" : "mode_run"}] VSS
 }
 channel
 
-# sink reference, PMOS cascode bias sink, NMOS cascodes
+# sink reference and its copy for the PMOS cascode bias: twenty units of a leg in series each,
+# folded over two rows of ten, then the switches and the NMOS cascodes
 row 0
-mos nfet_01v8 0.5 20 3 1 {VBN1 "" "" ref_3} VBN1 VSS
-mos nfet_01v8 2 0.5 1 1 {ref_3 VSS} VDD VSS
-mos nfet_01v8 0.5 20 3 1 {VBP2 "" "" vbp2_sink_3} VBN1 VSS
-mos nfet_01v8 2 0.5 1 1 {vbp2_sink_3 VSS} VDD VSS
+mos nfet_01v8 3.5 20 10 1 [concat VBN1 [lrepeat 9 ""] ref_10] VBN1 VSS
+channel
+row 0
+mos nfet_01v8 3.5 20 10 1 [concat ref_10 [lrepeat 9 ""] ref_20] VBN1 VSS
+mos nfet_01v8 2 0.5 1 1 {ref_20 VSS} VDD VSS
+channel
+row 0
+mos nfet_01v8 3.5 20 10 1 [concat VBP2 [lrepeat 9 ""] vbp2_sink_10] VBN1 VSS
+channel
+row 0
+mos nfet_01v8 3.5 20 10 1 [concat vbp2_sink_10 [lrepeat 9 ""] vbp2_sink_20] VBN1 VSS
+mos nfet_01v8 2 0.5 1 1 {vbp2_sink_20 VSS} VDD VSS
 mos nfet_01v8 4 20 1 1 {mirror_in fold_p} VBN2 VSS
 mos nfet_01v8 4 20 1 1 {OUT fold_n} VBN2 VSS
 channel
@@ -231,16 +240,15 @@ mos nfet_01v8 1 0.5 1 1 {load_ecg VLNA} load_run VSS
 mos nfet_01v8 1 0.5 1 1 {load_ecg OUT} load_run_b VSS
 channel
 
-# input pair: two rows of four, p n n p over n p p n, with a dummy at each end
-set pair_p {fold_p TAIL fold_p TAIL fold_p TAIL fold_p TAIL fold_p TAIL fold_p}
-set pair_n {fold_n TAIL fold_n TAIL fold_n TAIL fold_n TAIL fold_n TAIL fold_n}
+# input pair: two rows of four, p n n p over n p p n, with a dummy at each end; each device is
+# two 50 um fingers with its drain between them
 foreach order {{p n n p} {n p p n}} {
     row 0
-    mos pfet_01v8_lvt 10 2 2 1 {TAIL TAIL TAIL} TAIL TAIL
+    mos pfet_01v8_lvt 50 2 1 1 {TAIL TAIL} TAIL TAIL
     foreach side $order {
-        mos pfet_01v8_lvt 10 2 10 1 [set pair_$side] amp_$side TAIL
+        mos pfet_01v8_lvt 50 2 2 1 [list TAIL fold_$side TAIL] amp_$side TAIL
     }
-    mos pfet_01v8_lvt 10 2 2 1 {TAIL TAIL TAIL} TAIL TAIL
+    mos pfet_01v8_lvt 50 2 1 1 {TAIL TAIL} TAIL TAIL
     channel
 }
 
@@ -332,7 +340,7 @@ set ota_right $row_right
 set west_spines {amp_p amp_n}
 set east_spines {VSS VDD IB MODE MODEB SETTLE settle_ramp settle_switch settle_switch_b \
     mode_run mode_run_b load_run load_run_b VBN1 VBN2 VBP2 TAIL fold_p fold_n mirror_in \
-    tail_leg0 tail_leg1 tail_leg2 tail_leg3 VLNA load_ecg OUT}
+    tail_leg0 tail_leg1 tail_leg2 tail_leg3 ref_10 vbp2_sink_10 VLNA load_ecg OUT}
 set spine_x [dict create]
 set x [expr {-3.0}]
 foreach net $west_spines {

@@ -46,3 +46,43 @@ In the next clean-clone CI the channel corners took about 20 minutes each, and t
 CPU-minutes, inside the 180 budget. Drawing the sinks as single wide devices, in the schematic as
 well, would cut the extracted device count further, but it changes their narrow-width bin and so
 needs the bias and noise rerun.
+
+Fewer extracted devices
+-----------------------
+
+The clean-clone CIs of d293c1a and ce562fa took 218 and 233 CPU-minutes, 33 minutes of wall time
+on eight cores. The channel bench took about 27 minutes a corner and adc_dc about 8 minutes for
+each of its twelve runs; together they were about 190 CPU-minutes.
+
+A four-frame copy of the channel deck at tt (skip 0, count 3) took 108 s on the extracted LNA of
+404 transistors and 53 s with the schematic LNA, over the same 15,400 time points, with matrix
+loading about 70 percent of the time. With the extracted netlist's parallel devices folded into
+one instance each, for this measurement only, it took 58 s: the device count, not the extracted
+capacitance, sets the extracted LNA's cost. So the OTA now draws its wide devices as few wide
+fingers:
+
+- The input pair is two 50 um fingers a device in place of ten of 10 um, same area and drain
+  diffusion, and the dummies at the row ends are single 50 um fingers.
+- Each sink leg is three 3.5/20 um devices in series in place of three rows of seven 0.5/20 um
+  devices. The reference that sets VBN1 is then twenty units of a leg in series, one seventh of a
+  leg's current, and the sink that sets VBP2 is a copy of it. With 21 units in series the legs
+  drew 4.5 to 5.6 percent more than the narrow design, which moved the folding current by up to 33
+  percent, so the reference is twenty units long: the operating point of the LNA alone then puts
+  the sink legs within 1.3 percent of the narrow design's at the four corners and VBP2 within
+  1 mV, and the folding current within 3 to 9 percent (scratch runs of an .op deck, not
+  committed).
+
+The extracted netlist now holds 226 transistors. DRC, LVS and the extracted gain row pass. The
+channel at tt took 964 s in a run that shared the eight cores with nine others (build/lna_tt),
+against 1693 s in the CI of ce562fa, with gain 39.78 dB, SNDR 50.8 dB and power 11.71 uW.
+
+Other attempts
+--------------
+
+- reltol for adc_dc (tt, whole deck). Against a run at reltol 3e-5, reltol 1e-4 gives the same
+  code at 31 of the 32 levels and 1 LSB apart at one; 2e-4 and 3e-4 move 24 and 14 codes by 1 to
+  2 LSB, for 18 and 28 percent fewer time points. reltol stays at 1e-4.
+- KLU for adc_dc: 15.7 s against 14.5 s on a 2 ms copy, no gain.
+- The comparator's held reference is 1228 units like the top plate. Replacing them by one
+  capacitor (for the measurement only) took 14.1 s against 14.8 s on the same copy, so its units
+  stay.

@@ -71,3 +71,37 @@ vntol, and only the operating point keeps the relaxed one.
 settle_time stays in signoff/pending with the ECG figure at ff_hot (13.0 mV at 25 ms, so
 settle_ms reads the run length). The next steps are a still longer hold at the fast corner, where
 the mirror current is highest, and a VLNA tap that the switch gates cannot lift.
+
+The bench's starting state
+--------------------------
+
+At gmin 1e-20 the transient's own operating point does not close at the default vntol, and
+ngspice then falls back to a transient operating point. Until 2026-12-25 the bench read its rest
+level from wherever that fallback left the chains. Once the OTA's sinks were drawn as 3.5 um
+devices (doc/failures/channel-bench-run-time.rst), the fallback left the inverting input of the
+ECG chain 150 mV from VLNA at tt (rest level 649 mV, settle_ms the run length, release offset
+153 mV; build/lna_tt). With a power-up pulse on SETTLE but still the computed operating point
+(SETTLE high from 0, 10 us or 50 us), the operating point and its fallback both failed at tt on
+the layout as committed ("Transient op failed, timestep too small"). More DC iterations (itl1
+1000), more gmin and source steps, gmin at 1e-18 or 1e-17, and a stop and resume with the
+operating point at the relaxed vntol did not close it either.
+
+The transient now starts from power-up (uic, every node at 0 V) with a power-up pulse on SETTLE
+from 50 us to 0.5 ms, as the host gives after power-up, and the step comes at 10 ms. The
+operating point is kept only as the check that the inputs can sit at VLNA. Four corners
+(build/settle_chk, extracted LNA):
+
+=======  ===================  ====================  ===================  ====================
+corner   settle, ECG and EMG  release offset, mV    OUT before the step  OUT at the end, mV
+                              ECG and EMG           from rest, mV        ECG and EMG
+=======  ===================  ====================  ===================  ====================
+tt       0.19, 1.21 ms        1.93, 1.91            4.3, 3.5             7.0, 6.2
+ss_cold  0.23, 1.14 ms        0.83, 0.85            2.3, 2.2             6.4, 6.1
+ss_hot   0.23, 1.18 ms        1.32, 1.17            4.6, 3.7             7.4, 6.3
+ff_hot   run length           6.89, 5.15            12.8, 8.5            14.6, 10.3
+=======  ===================  ====================  ===================  ====================
+
+At ff_hot OUT is already 12.8 mV (ECG) and 8.5 mV (EMG) from rest before the step, 9.5 ms after
+the power-up pulse ends: the release leaves that much on C2 for good, which is the drift above,
+now seen without a step. The EMG chain, which ended 8.9 mV from rest in the bench's earlier form,
+ends 10.3 mV from rest.
