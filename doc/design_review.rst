@@ -71,8 +71,10 @@ says so.
      - high
      - The crossings are ff at 70 C and 1.6 V with low passives, and passives against
        transistors.
-     - `make crossings` ran each block's shortest bench once at the five crossings, outside CI.
-       The results and what they miss are in doc/crossings.rst.
+     - `make crossings` ran each block's shortest bench once at the five crossings, outside CI,
+       last on 2026-12-25. The endpoint deviation reads at most 1.07 LSB there. lna_settle misses
+       at three crossings (crossing_lna_settle in signoff/pending); the results are in
+       doc/crossings.rst.
    * - DR8
      - Electrodes with 300 mV between them are attached to a powered channel. The step passes C1,
        rails OUT and opens the loop, so only the pseudo-resistors can recharge the inputs. With
@@ -86,9 +88,10 @@ says so.
      - lna_settle at every corner, both modes (settle_time at most 5 ms, settle_release_offset at
        most 5 mV), lna_stb with SETTLE high (settle_stability at least 60 deg), and the band,
        noise and supply rows with the switches fitted and open. lna_noise adds the inner
-       switches' junction noise beside the stacks'. The schematic meets both settle rows. On the
-       extracted LNA the release offset is met (1.3 mV worst), but at ff_hot the ECG chain ends
-       13.0 mV from rest, so settle_time stands in signoff/pending
+       switches' junction noise beside the stacks'. The schematic meets both settle rows. The bench
+       starts from power-up with a power-up pulse on SETTLE, not from ngspice's fallback operating
+       point. On the extracted LNA at ff_hot the ECG chain ends 14.6 mV from rest and the release
+       offset reads 6.89 mV, so both rows stand in signoff/pending
        (doc/failures/lna-settle-extracted.rst).
    * - DR9
      - The VCM tap cannot absorb the array's sampling charge. A MOS divider with 0.2 V per
@@ -168,11 +171,11 @@ says so.
        one whole period, and adc_dc judges the first conversion in frames it already simulates.
      - The wall and CPU time of the clean-clone CI run are in the README. With the model, the
        flow, the logic bench and the comparator noise bench added, the clean-clone CI of
-       d293c1a took 218 CPU-minutes and 33 minutes on 8 cores (233 and 32 for ce562fa), so the
-       budget is not met and stands in signoff/pending (ci_cpu_budget). Before those it was 158
-       CPU-minutes. The first run with every LNA row on the extracted netlist took
-       251 CPU-minutes, and KLU in the channel and settle decks brought it inside the budget
-       (doc/failures/channel-bench-run-time.rst).
+       d293c1a took 218 CPU-minutes and 33 minutes on 8 cores (233 and 32 for ce562fa). With the
+       OTA's pair and sinks drawn as few wide fingers (226 extracted transistors in place of
+       404), the clean-clone CI of 60a3f01 on two cores took 106.6 minutes, inside the 120 a
+       2-core machine has, and 207 CPU-minutes, so the 180 budget is still not met and stands in
+       signoff/pending (ci_cpu_budget, doc/failures/channel-bench-run-time.rst).
    * - DR17
      - A single settle switch across the inverting stack puts one drain junction across C2,
        eight times the stack's conductance, so f_L reaches about 1.7 Hz at ff_hot.

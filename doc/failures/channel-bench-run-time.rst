@@ -86,3 +86,17 @@ Other attempts
 - The comparator's held reference is 1228 units like the top plate. Replacing them by one
   capacitor (for the measurement only) took 14.1 s against 14.8 s on the same copy, so its units
   stay.
+
+Two cores
+---------
+
+The clean-clone CI of 60a3f01 ran on two cores of this machine (taskset -c 0,1, so signoff ran
+two jobs at a time), as a 2-core CI machine would: 106.6 minutes of wall time, inside the 120
+such a machine has, and 207 CPU-minutes, still over the 180 budget. From the run folders' file
+times: adc_dc 98 CPU-minutes (8.2 minutes a run, as on eight busy cores), the channel 56 (14
+minutes a corner, where eight busy cores had taken 21 with the same netlist and 27 with the old
+one), lna_stb 18, the model 9, lna_settle 6, psrr 4, lna_ac 3 and the flow 2. lna_stb was 2.4
+CPU-minutes before the OTA was redrawn: its three operating points at gmin 1e-20 now close only
+by true gmin stepping, 30 s a corner becoming 200 to 500 s everywhere but ss_cold, which starts at
+gmin 1e-12. That and fewer simulated frames in adc_dc at 128 kHz, where every level now holds
+two, are what is left to try.

@@ -20,7 +20,7 @@ diode-connected pfet_01v8 with their wells tied to their own nodes.
 
 ## Results
 
-The figures come from the clean-clone CI run of commit d293c1a on 2026-12-24 (`.ci/run`, which
+The figures come from the clean-clone CI run of commit 60a3f01 on 2026-12-25 (`.ci/run`, which
 runs `signoff run signoff/lna.toml` and `signoff run signoff/hopewell.toml`). The LNA is simulated
 from its drawn core, extracted with capacitance only, and the other blocks from their schematics.
 The worst corner is the one nearest the limit. Rows still open are in signoff/pending, and the
@@ -31,35 +31,35 @@ minimum, typical and maximum of every row from the same run.
 |---|---|---|---|---|
 | gain_ecg | 39.5 to 40.5 dB | 39.94 dB | 39.94 dB (ss_cold) | extracted LNA |
 | gain_emg | 39.5 to 40.5 dB | 39.95 dB | 39.95 dB (tt) | extracted LNA |
-| band_high_ecg | at least 250 Hz | 397 Hz | 318 Hz (ss_cold) | extracted LNA |
-| band_high_emg | at least 2000 Hz | 2892 Hz | 2292 Hz (ss_cold) | extracted LNA |
+| band_high_ecg | at least 250 Hz | 397 Hz | 317 Hz (ss_cold) | extracted LNA |
+| band_high_emg | at least 2000 Hz | 2926 Hz | 2316 Hz (ss_cold) | extracted LNA |
 | band_low_ecg | at most 0.7 Hz | 0.0015 Hz | 0.172 Hz (ff_hot) | extracted LNA |
 | band_low_emg | at most 0.7 Hz | 0.0015 Hz | 0.172 Hz (ff_hot) | extracted LNA |
-| noise_ecg (stretch 4) | at most 6 uVrms | 2.87 uVrms | 3.42 uVrms (ff_hot) | extracted LNA, junction shares calculated |
-| supply_rejection (stretch 60) | at least 46 dB | 76.7 dB | 76.4 dB (ss_cold) | extracted LNA, driver schematic |
-| lna_stability | at least 60 deg | 89.9 deg | 89.8 deg (ff_hot) | extracted LNA |
-| settle_stability (own) | at least 60 deg | 78.9 deg | 77.3 deg (ff_hot) | extracted LNA |
-| settle_time (own) | at most 5 ms | 1.18 ms | not settled in ECG at ff_hot (24.5 ms, the run length) | extracted LNA, pending |
-| settle_release_offset (own) | at most 5 mV | 3.03 mV | 6.85 mV (ff_hot, ECG) | extracted LNA, pending |
+| noise_ecg (stretch 4) | at most 6 uVrms | 2.92 uVrms | 3.45 uVrms (ff_hot) | extracted LNA, junction shares calculated |
+| supply_rejection (stretch 60) | at least 46 dB | 77.8 dB | 77.2 dB (ss_cold) | extracted LNA, driver schematic |
+| lna_stability | at least 60 deg | 89.85 deg | 89.80 deg (ff_hot) | extracted LNA |
+| settle_stability (own) | at least 60 deg | 79.0 deg | 77.8 deg (ff_hot) | extracted LNA |
+| settle_time (own) | at most 5 ms | 1.21 ms | not settled at ff_hot (24.5 ms, the run length) | extracted LNA, pending |
+| settle_release_offset (own) | at most 5 mV | 1.93 mV | 6.89 mV (ff_hot, ECG) | extracted LNA, pending |
 | lna_out_coupling (own) | at most 1.5 fF | 0.31 fF | 0.31 fF | extracted LNA |
 | lna_gain_emg (signoff/lna.toml) | 39.5 to 40.5 dB | 39.95 dB | 39.95 dB (tt) | extracted LNA |
-| adc_linearity, 16 kHz and 128 kHz | at most 2 LSB | 0.6 LSB | 1.0 LSB (ff_hot) | schematic |
-| adc_linearity_margin (own) | at most 1.5 LSB | 0.6 LSB | 1.0 LSB (ff_hot) | schematic |
+| adc_linearity, 16 kHz and 128 kHz | at most 2 LSB | 0.6 LSB | 1.0 LSB (ss_hot) | schematic |
+| adc_linearity_margin (own) | at most 1.5 LSB | 0.6 LSB | 1.0 LSB (ss_hot) | schematic |
 | adc_linearity_emg, 128 kHz (own) | at most 1.5 LSB | 0.6 LSB | 1.0 LSB (ff_hot) | schematic |
 | adc_linearity_mismatch, 8 samples at tt | at most 2 LSB | 0.6 to 1.13 LSB | | schematic |
-| adc_first_conversion (own) | at most 1 LSB | 0 LSB | 1 LSB | schematic |
-| adc_offset | reported | -5 LSB | -8.5 LSB | schematic |
+| adc_first_conversion (own) | at most 1 LSB | 0 LSB | 1 LSB (ss_cold) | schematic |
+| adc_offset | reported | -5 LSB | -8.5 LSB (ff_hot) | schematic |
 | adc_gain_error | reported | -19.6 LSB | -19.6 LSB | schematic |
 | comparator_noise (own) | at most 0.3 mV | 0.136 mV | 0.219 mV (ff_hot) | schematic, estimate from .noise |
 | driver_stability | at least 60 deg | 75.7 deg | 74.1 deg (ff_hot) | schematic |
 | reference_startup | at most 500 us | 204 us | 206 us (ss_cold) | schematic |
-| channel_gain | 39.5 to 40.5 dB | 39.76 dB | tt only | extracted LNA, other blocks schematic |
-| channel_tone | at least 40 dB | 50.1 dB | 50.1 dB (tt) | extracted LNA, other blocks schematic |
-| power_emg | at most 18 uW | 11.73 uW | tt only | extracted LNA, other blocks schematic, controller share estimated |
+| channel_gain | 39.5 to 40.5 dB | 39.79 dB | tt only | extracted LNA, other blocks schematic |
+| channel_tone | at least 40 dB | 51.6 dB | 51.0 dB (ss_cold) | extracted LNA, other blocks schematic |
+| power_emg | at most 18 uW | 11.71 uW | tt only | extracted LNA, other blocks schematic, controller share estimated |
 | sndr_model, 4 samples at 4 corners | at least 54 dB | 58.9 dB (nominal) | 57.6 dB (ff_hot, sample 1) | model |
 | model_static (own), 4 samples at 4 corners | at most 0.25 LSB rms | 0.13 LSB rms (nominal) | 0.18 LSB rms | model |
 | model_gain | 39.5 to 40.5 dB | 39.78 dB | tt only | model |
-| model_gain_error_db (goal) | at most 0.5 dB | 0.012 dB | tt only | model against channel_gain |
+| model_gain_error_db (goal) | at most 0.5 dB | 0.005 dB | tt only | model against channel_gain |
 | logic_bench, logic_reset | 0 | 0 failures in 3669 checks, 0 unknown outputs | | model and RTL in Icarus |
 | flow_violations | 0 | 0 | | routed sar_ctrl |
 | flow_setup_slack, flow_hold_slack | at least 0 ns | 1950 ns, 0.122 ns | slow and fast with 5% derate | routed sar_ctrl |
@@ -68,11 +68,11 @@ At tt the model's SNDR budget reads 0.29 LSB rms of quantisation, 0.13 of static
 comparator noise (the estimate) and 0.03 of kT/C, 0.36 LSB rms in all, so quantisation and
 comparator noise set it.
 
-signoff/lna.toml passes DRC in both decks and LVS on the drawn core (0.215 mm2), and the planted
-missing C2 unit fails LVS as it must. The power at tt is 8.78 uW from VDD, 2.45 uW from VREF and 0.50 uW for the controller, the last
+signoff/lna.toml passes DRC in both decks and LVS on the drawn core (0.292 mm2, 226 transistors), and the planted
+missing C2 unit fails LVS as it must. The power at tt is 8.76 uW from VDD, 2.45 uW from VREF and 0.50 uW for the controller, the last
 from OpenSTA with the tt library on the routed netlist with its SPEF and the activity of the same
 run. The
-channel tone reads 146.0 mV at the driver input for a 1.5 mV electrode tone.
+channel tone reads 146.3 mV at the driver input for a 1.5 mV electrode tone.
 
 f_L moves by under 1 percent when gmin is lowered a further decade (doc/gmin_sweep.txt from
 `make gmin`, on the schematic LNA). At 0 C the LNA decks cannot solve their operating point at
@@ -80,14 +80,20 @@ that gmin, so the ss_cold runs use 1e-12 S, which only adds conductance across t
 ss_cold f_L of 0.079 Hz is therefore an upper bound (doc/failures/lna-operating-point-gmin.rst).
 
 On the extracted LNA the ECG chain does not settle within 10 mV at ff_hot after a 300 mV
-electrode step, and its release offset there is 6.85 mV. The schematic meets both rows. The
+electrode step, and its release offset there is 6.89 mV. lna_settle starts from power-up with a
+power-up pulse on SETTLE, since ngspice's fallback operating point at gmin 1e-20 could leave the
+inputs 150 mV from VLNA. The schematic meets both rows. The
 attempts and what is left are in doc/failures/lna-settle-extracted.rst, and the crossings in
 doc/crossings.rst show the same drift.
 
-The clean-clone CI of commit d293c1a took 33 minutes of wall time on 8 cores and 218
-CPU-minutes (user and system), and that of ce562fa, which gave the same figures, 32 minutes and
-233 CPU-minutes, against a budget of 180. The budget is not met and stands in signoff/pending. The channel bench on the extracted LNA takes about 27 minutes a corner and
-adc_dc about 6.5 minutes a run under that load (from the run folders' file times), together about 190 CPU-minutes
+The clean-clone CI of commit 60a3f01 ran on two cores of this machine (`taskset -c 0,1`, so
+signoff ran two jobs at a time) in 106.6 minutes of wall time and 207 CPU-minutes (user and
+system), against a budget of 180 CPU-minutes for a 2-core machine that has 120 minutes. The wall
+time fits; the CPU budget is not met and stands in signoff/pending. From the run folders' file
+times, adc_dc took 98 CPU-minutes for its twelve runs, the channel bench 56 for its four corners
+(about 14 minutes a corner, against 27 on eight busy cores before the OTA's wide devices were
+drawn as few fingers), lna_stb 18, the model 9, lna_settle 6 and psrr 4. The CIs of d293c1a and
+ce562fa took 218 and 233 CPU-minutes and 33 and 32 minutes on eight cores
 (doc/failures/channel-bench-run-time.rst).
 
 ## Blocks
@@ -142,7 +148,7 @@ whole run ends in SIGNOFF OPEN.
 Two commands do all the set-up they need:
 
 ```
-make tone     # the channel tone at typical (about 20 minutes): amplitude, gain and SNDR
+make tone     # the channel tone at typical (about 15 minutes): amplitude, gain and SNDR
 make test     # unit tests of the measurement code
 ```
 

@@ -4,29 +4,29 @@
 
 ## hopewell
 
-Figures from the clean-clone CI of commit d293c1a (2026-12-24). Minimum and maximum are taken over the four corners, and over every
+Figures from the clean-clone CI of commit 60a3f01 (2026-12-25). Minimum and maximum are taken over the four corners, and over every
 value a bench prints for the row (both modes or both clock rates); typical is tt.
 
 | row | unit | minimum | typical | maximum | mismatch samples | source |
 |---|---|---|---|---|---|---|
-| channel_gain | dB | 39.76 | 39.76 | 39.76 |  | extracted LNA, schematic ADC |
-| channel_tone | dB | 50.13 | 50.13 | 51.46 |  | extracted LNA, schematic ADC |
-| power_emg | uW | 11.73 | 11.73 | 11.73 |  | extracted LNA, schematic ADC |
-| gain_ecg | dB | 39.94 | 39.94 | 39.95 |  | extracted LNA |
-| gain_emg | dB | 39.95 | 39.95 | 39.96 |  | extracted LNA |
-| band_high_ecg | Hz | 317.8 | 396.7 | 503.9 |  | extracted LNA |
-| band_high_emg | Hz | 2292 | 2892 | 3742 |  | extracted LNA |
-| band_low_ecg | Hz | 0.001461 | 0.001461 | 0.1715 |  | extracted LNA |
-| band_low_emg | Hz | 0.001469 | 0.001469 | 0.1717 |  | extracted LNA |
-| noise_ecg | uVrms | 2.874 | 2.874 | 3.421 |  | extracted LNA |
-| noise_ecg_stretch | uVrms | 2.874 | 2.874 | 3.421 |  | extracted LNA |
-| supply_rejection | dB | 76.41 | 76.74 to 77.96 | 78.65 |  | extracted LNA, schematic driver |
-| supply_rejection_stretch | dB | 76.41 | 76.74 to 77.96 | 78.65 |  | extracted LNA, schematic driver |
+| channel_gain | dB | 39.79 | 39.79 | 39.79 |  | extracted LNA, schematic ADC |
+| channel_tone | dB | 50.99 | 51.62 | 51.62 |  | extracted LNA, schematic ADC |
+| power_emg | uW | 11.71 | 11.71 | 11.71 |  | extracted LNA, schematic ADC |
+| gain_ecg | dB | 39.94 | 39.94 | 39.96 |  | extracted LNA |
+| gain_emg | dB | 39.95 | 39.95 | 39.97 |  | extracted LNA |
+| band_high_ecg | Hz | 316.7 | 396.7 | 506.2 |  | extracted LNA |
+| band_high_emg | Hz | 2316 | 2926 | 3779 |  | extracted LNA |
+| band_low_ecg | Hz | 0.001462 | 0.001462 | 0.1715 |  | extracted LNA |
+| band_low_emg | Hz | 0.001457 | 0.001457 | 0.1718 |  | extracted LNA |
+| noise_ecg | uVrms | 2.923 | 2.923 | 3.451 |  | extracted LNA |
+| noise_ecg_stretch | uVrms | 2.923 | 2.923 | 3.451 |  | extracted LNA |
+| supply_rejection | dB | 77.25 | 77.85 to 80 | 80.52 |  | extracted LNA, schematic driver |
+| supply_rejection_stretch | dB | 77.25 | 77.85 to 80 | 80.52 |  | extracted LNA, schematic driver |
 | adc_linearity | LSB | 0.6 | 0.6 | 1 |  | schematic |
 | adc_linearity_mismatch | LSB |  |  |  | 0.6 to 1.133 | schematic |
 | adc_offset | LSB | -8.5 | -5 | -3.5 |  | schematic |
 | adc_gain_error | LSB | -19.56 | -19.56 | -17.33 |  | schematic |
-| lna_stability | deg | 89.82 | 89.9 to 89.93 | 90.06 |  | extracted LNA |
+| lna_stability | deg | 89.8 | 89.85 to 89.94 | 90.08 |  | extracted LNA |
 | driver_stability | deg | 74.09 | 75.66 to 86.65 | 87.36 |  | schematic |
 | reference_startup | us | 24.81 | 28.09 to 204.2 | 205.8 |  | schematic |
 | sndr_model | dB |  |  |  | 57.61 to 59.91 | model, block runs on the extracted LNA and the schematic ADC |
@@ -41,16 +41,16 @@ value a bench prints for the row (both modes or both clock rates); typical is tt
 | adc_linearity_margin | LSB | 0.6 | 0.6 | 1 |  | schematic |
 | adc_linearity_emg | LSB | 0.6 | 0.6 | 1 |  | schematic |
 | comparator_noise | mV | 0.07632 | 0.1357 | 0.2191 |  | schematic, estimate from .noise |
-| settle_time | ms | 0.19 | 0.19 to 1.18 | 24.5 |  | extracted LNA |
-| settle_release_offset | mV | 0.8198 | 2.898 to 3.028 | 6.85 |  | extracted LNA |
-| settle_stability | deg | 77.3 | 78.86 | 82.08 |  | extracted LNA |
+| settle_time | ms | 0.19 | 0.19 to 1.21 | 24.5 |  | extracted LNA |
+| settle_release_offset | mV | 0.8268 | 1.911 to 1.928 | 6.886 |  | extracted LNA |
+| settle_stability | deg | 77.75 | 79.04 | 82.16 |  | extracted LNA |
 | model_static | LSB |  |  |  | 0.1105 to 0.1828 | model, block runs on the extracted LNA and the schematic ADC |
 
 ## lna
 
-Figures from the clean-clone CI of commit d293c1a (2026-12-24). Minimum and maximum are taken over the four corners, and over every
+Figures from the clean-clone CI of commit 60a3f01 (2026-12-25). Minimum and maximum are taken over the four corners, and over every
 value a bench prints for the row (both modes or both clock rates); typical is tt.
 
 | row | unit | minimum | typical | maximum | mismatch samples | source |
 |---|---|---|---|---|---|---|
-| lna_gain_emg | dB | 39.95 | 39.95 | 39.96 |  | extracted LNA |
+| lna_gain_emg | dB | 39.95 | 39.95 | 39.97 |  | extracted LNA |
