@@ -174,8 +174,9 @@ says so.
        d293c1a took 218 CPU-minutes and 33 minutes on 8 cores (233 and 32 for ce562fa). With the
        OTA's pair and sinks drawn as few wide fingers (226 extracted transistors in place of
        404), the clean-clone CI of 60a3f01 on two cores took 106.6 minutes, inside the 120 a
-       2-core machine has, and 207 CPU-minutes, so the 180 budget is still not met and stands in
-       signoff/pending (ci_cpu_budget, doc/failures/channel-bench-run-time.rst).
+       2-core machine has, and 207 CPU-minutes (184 on eight cores for a8a7fa2), so the 180
+       budget is still not met and stands in signoff/pending (ci_cpu_budget,
+       doc/failures/channel-bench-run-time.rst).
    * - DR17
      - A single settle switch across the inverting stack puts one drain junction across C2,
        eight times the stack's conductance, so f_L reaches about 1.7 Hz at ff_hot.

@@ -99,4 +99,5 @@ one), lna_stb 18, the model 9, lna_settle 6, psrr 4, lna_ac 3 and the flow 2. ln
 CPU-minutes before the OTA was redrawn: its three operating points at gmin 1e-20 now close only
 by true gmin stepping, 30 s a corner becoming 200 to 500 s everywhere but ss_cold, which starts at
 gmin 1e-12. That and fewer simulated frames in adc_dc at 128 kHz, where every level now holds
-two, are what is left to try.
+two, are what is left to try. The clean-clone CI of a8a7fa2, which changes only documents, took
+27.9 minutes and 184 CPU-minutes on all eight cores, with the same figures.

@@ -92,9 +92,10 @@ system), against a budget of 180 CPU-minutes for a 2-core machine that has 120 m
 time fits; the CPU budget is not met and stands in signoff/pending. From the run folders' file
 times, adc_dc took 98 CPU-minutes for its twelve runs, the channel bench 56 for its four corners
 (about 14 minutes a corner, against 27 on eight busy cores before the OTA's wide devices were
-drawn as few fingers), lna_stb 18, the model 9, lna_settle 6 and psrr 4. The CIs of d293c1a and
-ce562fa took 218 and 233 CPU-minutes and 33 and 32 minutes on eight cores
-(doc/failures/channel-bench-run-time.rst).
+drawn as few fingers), lna_stb 18, the model 9, lna_settle 6 and psrr 4. The clean-clone CI of
+a8a7fa2, which changes only documents and gave the same figures, took 27.9 minutes and 184
+CPU-minutes on all eight cores. The CIs of d293c1a and ce562fa took 218 and 233 CPU-minutes and 33
+and 32 minutes on eight cores (doc/failures/channel-bench-run-time.rst).
 
 ## Blocks
 
