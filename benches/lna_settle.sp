@@ -75,8 +75,9 @@ save vdd out_ecg out_emg out_free vlna_ecg vlna_emg vlna_free xlna_ecg.amp_p xln
 
 * OPERATING POINT
 * The transient starts from power-up, so this operating point is only a check that the chains
-* have one with the inputs at VLNA. Below about 1e-16 S (the stacks at 0 C) Newton cannot close at this gmin, and ngspice then
-* falls back to a slow transient operating point that leaves the inputs far from VLNA. Cold runs
+* have one with the inputs at VLNA. Below about 1e-16 S (the stacks at 0 C) Newton cannot close
+* at this gmin, and ngspice then falls back to a slow transient operating point that leaves the
+* inputs far from VLNA. Cold runs
 * therefore start at the default gmin, and the check below retries there whenever the inputs
 * miss VLNA.
 set gmin_used = 1e-20

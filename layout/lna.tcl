@@ -187,37 +187,31 @@ proc channel {{first {}} {last {}}} {
 
 # OTA AND BIAS ROWS
 
-# sinks of the fold_p side: three 3.5/20 um devices in series, and a leg switch
-row 0
-foreach leg {0 1 2 3} {
-    mos nfet_01v8 3.5 20 3 1 [list fold_p "" "" sink_p${leg}_3] VBN1 VSS
-    mos nfet_01v8 2 0.5 1 1 [list sink_p${leg}_3 VSS] [expr {$leg == 0 ? "VDD" : "mode_run"}] VSS
+# sinks of each fold side: three 3.5/20 um devices in series, and a leg switch
+foreach side {p n} {
+    row 0
+    foreach leg {0 1 2 3} {
+        mos nfet_01v8 3.5 20 3 1 [list fold_$side "" "" sink_${side}${leg}_3] VBN1 VSS
+        mos nfet_01v8 2 0.5 1 1 [list sink_${side}${leg}_3 VSS] [expr {$leg == 0 ? "VDD" : "mode_run"}] VSS
+    }
+    channel
 }
-channel
 
-# sinks of the fold_n side
-row 0
-foreach leg {0 1 2 3} {
-    mos nfet_01v8 3.5 20 3 1 [list fold_n "" "" sink_n${leg}_3] VBN1 VSS
-    mos nfet_01v8 2 0.5 1 1 [list sink_n${leg}_3 VSS] [expr {$leg == 0 ? "VDD" : "mode_run"}] VSS
+# Twenty units of a sink leg in series from net top, folded over two rows of ten through
+# name_10, with the leg switch after name_20. The second row stays open for more devices.
+proc unit_stack {top name} {
+    row 0
+    mos nfet_01v8 3.5 20 10 1 [concat $top [lrepeat 9 ""] ${name}_10] VBN1 VSS
+    channel
+    row 0
+    mos nfet_01v8 3.5 20 10 1 [concat ${name}_10 [lrepeat 9 ""] ${name}_20] VBN1 VSS
+    mos nfet_01v8 2 0.5 1 1 [list ${name}_20 VSS] VDD VSS
 }
-channel
 
-# sink reference and its copy for the PMOS cascode bias: twenty units of a leg in series each,
-# folded over two rows of ten, then the switches and the NMOS cascodes
-row 0
-mos nfet_01v8 3.5 20 10 1 [concat VBN1 [lrepeat 9 ""] ref_10] VBN1 VSS
+# sink reference, its copy for the PMOS cascode bias, and the NMOS cascodes
+unit_stack VBN1 ref
 channel
-row 0
-mos nfet_01v8 3.5 20 10 1 [concat ref_10 [lrepeat 9 ""] ref_20] VBN1 VSS
-mos nfet_01v8 2 0.5 1 1 {ref_20 VSS} VDD VSS
-channel
-row 0
-mos nfet_01v8 3.5 20 10 1 [concat VBP2 [lrepeat 9 ""] vbp2_sink_10] VBN1 VSS
-channel
-row 0
-mos nfet_01v8 3.5 20 10 1 [concat vbp2_sink_10 [lrepeat 9 ""] vbp2_sink_20] VBN1 VSS
-mos nfet_01v8 2 0.5 1 1 {vbp2_sink_20 VSS} VDD VSS
+unit_stack VBP2 vbp2_sink
 mos nfet_01v8 4 20 1 1 {mirror_in fold_p} VBN2 VSS
 mos nfet_01v8 4 20 1 1 {OUT fold_n} VBN2 VSS
 channel
