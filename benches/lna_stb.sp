@@ -3,9 +3,11 @@ lna loop stability, broken at the OTA output inside the cell, both modes and wit
 
 * The loop is opened inside whatever lna netlist the run supplies (schematic or extracted), at
 * the output of the OTA, with the Tian probe (Vprobe, Iprobe) between the OTA and everything
-* else on OUT. The pseudo-resistors sit near 1e-15 S, so gmin must be far below that. Newton
-* steps on those nodes jitter by millivolts at this gmin, so vntol is relaxed.
-.option gmin=1e-20 vntol=1e-2
+* else on OUT. The margins are read at crossings from hundreds of hertz up, where gmin at 1e-12 S
+* across a stack (a pole near 10 mHz on the 21 pF input node) changes nothing, so every corner
+* solves at that gmin. At 1e-20 S, as the band decks need, these operating points closed only by
+* true gmin stepping, eight minutes at tt, and gave margins within 0.02 deg of these.
+.option gmin=1e-12 vntol=1e-2
 
 * SUPPLIES
 Vdd vdd 0 {vdd}
@@ -56,24 +58,10 @@ save ota_ecg ota_emg ota_set vprobe_ecg#branch vprobe_emg#branch vprobe_set#bran
 + vlna_ecg vlna_emg xlna_ecg.amp_p xlna_emg.amp_p out_ecg out_emg out_set
 
 * OPERATING POINT
-* Below about 1e-16 S (the stacks at 0 C) Newton cannot close at this gmin, and ngspice then
-* falls back to a slow transient operating point that leaves the inputs far from VLNA. Cold runs
-* therefore start at the default gmin, and the check below retries there whenever the inputs
-* miss VLNA.
-set gmin_used = 1e-20
-if $temp < 20
-  set gmin_used = 1e-12
-  option gmin=1e-12
-end
 op
 if abs(v(xlna_ecg.amp_p) - v(vlna_ecg)) > 0.02 or abs(v(xlna_emg.amp_p) - v(vlna_emg)) > 0.02
-  set gmin_used = 1e-12
-  option gmin=1e-12
-  op
-  if abs(v(xlna_ecg.amp_p) - v(vlna_ecg)) > 0.02 or abs(v(xlna_emg.amp_p) - v(vlna_emg)) > 0.02
-    echo "operating point failed"
-    quit 1
-  end
+  echo "operating point failed"
+  quit 1
 end
 let out_set_v = v(out_set)
 set out_settle = "$&out_set_v"
@@ -128,7 +116,6 @@ if crossing_ecg > 10 and crossing_emg > 10 and crossing_set > 10
   echo "crossing_emg_hz = $&crossing_emg"
   echo "crossing_settle_hz = $&crossing_set"
   echo "out_settle_v = $out_settle"
-  echo "* operating point solved at gmin $gmin_used"
 end
 quit 0
 .endc
