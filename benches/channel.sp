@@ -1,4 +1,4 @@
-channel: EMG tone from the electrode model through LNA, driver and SAR ADC, 40 conversions
+channel: EMG tone from the electrode model through LNA, driver and SAR ADC, 20 conversions
 .include $ROOT/cells/hopewell_channel.spice
 
 * KLU, because the extracted LNA's coupling capacitors fill the matrix. On a seven-frame check at
@@ -6,10 +6,11 @@ channel: EMG tone from the electrode model through LNA, driver and SAR ADC, 40 c
 .option trtol=1 klu
 
 * STIMULUS
-* 40 conversions at 8 kS/s hold exactly one period of the tone.
-.param tone_v=1.5m tone_hz=200 offset_v=0.3 body_v=0.9
+* 20 conversions at 8 kS/s hold exactly one period of the tone. A SAR transient costs by clock
+* cycles, so the judged record is kept to that one period.
+.param tone_v=1.5m tone_hz=400 offset_v=0.3 body_v=0.9
 .param fclk=128k edge=5n per={1/fclk} frame={16*per}
-.param skip=2 count=40
+.param skip=2 count=20
 .tran 20n {(skip + count + 1)*frame + per} 0 1u
 
 * PARAMETERS FOR THE CONTROL SECTION

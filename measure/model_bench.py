@@ -54,12 +54,12 @@ SNDR_TONE = {
 }
 
 # CHANNEL TONE
-# The channel bench's electrode tone: 1.5 mV at 200 Hz on a 300 mV offset, 40 conversions.
+# The channel bench's electrode tone: 1.5 mV at 400 Hz on a 300 mV offset, 20 conversions.
 CHANNEL_TONE = {
     "clk_hz": CLK_HZ,
-    "conversions": SKIP + 40,
+    "conversions": SKIP + 20,
     "tone_v": 1.5e-3,
-    "tone_hz": 200.0,
+    "tone_hz": 400.0,
     "offset_v": 0.3,
 }
 
