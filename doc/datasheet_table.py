@@ -76,6 +76,41 @@ def lines(values, figures, run):
     return out
 
 
+# EMG power at each corner, from the channel bench's post script; only tt is judged.
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
+POWER_KEYS = ("power_vdd_uw", "power_vref_uw", "power_logic_uw", "power_uw")
+
+
+def read_power(path):
+    found = {}
+    for line in path.read_text().splitlines():
+        name, _, value = line.partition(" = ")
+        if name in POWER_KEYS:
+            found[name] = float(value)
+    missing = [key for key in POWER_KEYS if key not in found]
+    if missing:
+        raise SystemExit(f"{path} has no {', '.join(missing)}")
+    return found
+
+
+def power_lines(run_root, run):
+    out = [
+        f"EMG power from the channel bench of {run}, in uW. The power row is judged at tt alone;",
+        "the other corners are given for the record. The controller's share is OpenSTA's on the routed",
+        "netlist with the activity of the same run.",
+        "",
+        "| corner | VDD | VREF | controller | total |",
+        "|---|---|---|---|---|",
+    ]
+    for corner in CORNERS:
+        path = run_root / "hopewell" / "spec" / "channel" / corner / "post.log"
+        if not path.is_file():
+            raise SystemExit(f"{path} is missing")
+        power = read_power(path)
+        out.append(f"| {corner} | " + " | ".join(fmt(power[key]) for key in POWER_KEYS) + " |")
+    return out
+
+
 def main(run_root, output, run):
     run_root = Path(run_root)
     figures = figures_of(["signoff/hopewell.toml", "signoff/hopewell.limits.toml",
@@ -85,6 +120,7 @@ def main(run_root, output, run):
     for name in ("hopewell", "lna"):
         values = read_values(run_root / name / "spec" / "values.csv")
         text += [f"## {name}", ""] + lines(values, figures, run) + [""]
+    text += ["## Power in EMG mode", ""] + power_lines(run_root, run) + [""]
     Path(output).write_text("\n".join(text))
 
 
