@@ -72,6 +72,7 @@ Xdriver_free vdd 0 out_free adc_free ib_drv_free adc_driver
 set num_threads=1
 save vdd out_ecg out_emg out_free vlna_ecg vlna_emg vlna_free xlna_ecg.amp_p xlna_emg.amp_p xlna_free.amp_p
 + xlna_ecg.amp_n xlna_emg.amp_n xlna_free.amp_n xlna_ecg.settle_switch_b xlna_emg.settle_switch_b
++ xlna_ecg.settle_hold xlna_emg.settle_hold
 
 * OPERATING POINT
 * The transient starts from power-up, so this operating point is only a check that the chains
@@ -113,9 +114,10 @@ linearize
 * The rest level is VLNA plus the OTA's offset, taken before the step. OUT's own level there can
 * sit some millivolts away at tt, because the relaxed vntol leaves the stack nodes short of their
 * solution, so the offset is read across the OTA's inputs instead. The switches are taken as open
-* once their gate drive settle_switch_b is within 10 percent of VDD, about 2 ms after SETTLE
-* falls. The release offset is read 0.1 ms later, when the release transient has died out and
-* little of the electrode's creep has arrived.
+* once every switch gate has finished moving, settle_switch_b within 10 percent of VDD and the
+* hold gate, which falls only after the series devices are off, within 10 percent of VSS. That is
+* about 2 ms after SETTLE falls. The release offset is read 0.1 ms later, when the release
+* transient has died out and little of the electrode's creep has arrived.
 let step_time = 10m
 let release_time = 11m
 let sample = vector(length(time))
@@ -144,7 +146,7 @@ foreach mode ecg emg
     echo "settle_{$mode}_ms = $&settle_ms"
     echo "* OUT of the $mode chain is not back within 10 mV by the end of the run, so settle_{$mode}_ms is only a lower bound"
   end
-  let closed = (v(xlna_{$mode}.settle_switch_b) lt 0.9 * v(vdd)) * after_step
+  let closed = ((v(xlna_{$mode}.settle_switch_b) lt 0.9 * v(vdd)) or (v(xlna_{$mode}.settle_hold) gt 0.1 * v(vdd))) * after_step
   let last_closed = vecmax(closed * sample)
   let open_ms = 1000 * (time[last_closed + 1] - release_time)
   let read_index = last_closed + 1 + floor(0.1m / (time[1] - time[0]) + 0.5)

@@ -58,10 +58,19 @@ XMoff_cap_b VSS settle_switch_b VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45
 XMsettle_inv_p settle_switch_b settle_switch settle_off VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMsettle_inv_n settle_switch_b settle_switch VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
+* HOLD GATE
+* The hold devices must not turn on before the series devices are off, or the tee joins OUT to
+* VLNA and the OTA's offset drives current into VLNA's 2 Mohm while amp_p still follows it. This
+* skewed inverter trips on settle_switch_b at 1.0 V (ss_cold) to 1.56 V (ff_hot), where the series
+* devices are above 10 Gohm at every corner.
+XMhold_inv_p settle_hold settle_switch_b VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt, so the trip follows the switches' threshold, and 1 um long because 0.35 um leaks 0.66 uA at ff_hot
+XMhold_inv_n settle_hold settle_switch_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, for a trip near 0.8 VDD
+
 * MODE GATES
 * While SETTLE is high the OTA runs with the ECG bias and load whatever MODE says, because the
 * EMG loop closed through the settle switches has too little phase margin. The load follows the
-* delayed signal, so it stays at 22 pF until the switches open.
+* hold gate, so it stays at 22 pF until the switches are open, and C_L's park switches charge
+* VLNA only once amp_p no longer follows it.
 XMrun_nor_p1 run_nor MODEB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ MODE and not SETTLE
 XMrun_nor_p2 mode_run SETTLE run_nor VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMrun_nor_n1 mode_run MODEB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -69,9 +78,9 @@ XMrun_nor_n2 mode_run SETTLE VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.14
 XMrun_inv_p mode_run_b mode_run VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMrun_inv_n mode_run_b mode_run VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMrun_load_nor_p1 load_nor MODEB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ MODE and not the delayed SETTLE
-XMrun_load_nor_p2 load_run settle_switch load_nor VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMrun_load_nor_p2 load_run settle_hold load_nor VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMrun_load_nor_n1 load_run MODEB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMrun_load_nor_n2 load_run settle_switch VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMrun_load_nor_n2 load_run settle_hold VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMrun_load_inv_p load_run_b load_run VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMrun_load_inv_n load_run_b load_run VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
@@ -116,10 +125,10 @@ Xpseudo_p VLNA amp_p lna_pseudores
 * current into the input nodes, and the lvt junction conducts a fifth of the pfet_01v8 one.
 XMsettle_n_in amp_n settle_switch_b tee_n tee_n sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ small, for junction noise and injection
 XMsettle_n_out tee_n settle_switch_b OUT tee_n sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ path 23 kohm at ss_cold, pole near 330 kHz
-XMsettle_n_hold tee_n settle_switch VLNA tee_n sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ carries only junction current
+XMsettle_n_hold tee_n settle_hold VLNA tee_n sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ carries only junction current
 XMsettle_p_in amp_p settle_switch_b tee_p tee_p sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ matches the inverting side, so injection is common mode
 XMsettle_p_out tee_p settle_switch_b VLNA tee_p sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMsettle_p_hold tee_p settle_switch VLNA tee_p sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMsettle_p_hold tee_p settle_hold VLNA tee_p sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * LOAD
 XCload OUT VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 m=10 $ 10 pF, EMG

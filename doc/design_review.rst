@@ -84,15 +84,15 @@ says so.
      - The SETTLE pin closes a T of pfet_01v8_lvt switches across each stack, with the tee held
        at VLNA while SETTLE is low, so no junction bridges C2. While SETTLE is high the OTA runs
        with the ECG bias and the 22 pF load. On release the bias returns to MODE first and the
-       switches open about 1.7 ms later, on an edge of about 0.2 ms.
+       switches open about 1.7 ms later, on an edge of about 0.2 ms. The hold devices and the
+       load switches follow only once the series devices are off, so no tee joins OUT to VLNA.
      - lna_settle at every corner, both modes (settle_time at most 5 ms, settle_release_offset at
        most 5 mV), lna_stb with SETTLE high (settle_stability at least 60 deg), and the band,
        noise and supply rows with the switches fitted and open. lna_noise adds the inner
        switches' junction noise beside the stacks'. The schematic meets both settle rows. The bench
        starts from power-up with a power-up pulse on SETTLE, not from ngspice's fallback operating
-       point. On the extracted LNA at ff_hot the ECG chain ends 14.6 mV from rest and the release
-       offset reads 6.89 mV, so both rows stand in signoff/pending
-       (doc/failures/lna-settle-extracted.rst).
+       point. On the extracted LNA both rows are met at every corner, with at most 1.22 ms and
+       1.19 mV at ff_hot (build/runs/settle_a2, doc/failures/lna-settle-extracted.rst).
    * - DR9
      - The VCM tap cannot absorb the array's sampling charge. A MOS divider with 0.2 V per
        segment has a subthreshold current that collapses at ss_cold, so the tap is megohms and
@@ -207,5 +207,4 @@ says so.
        limit never bound.
      - medium
      - OUT's rest level is VLNA plus the OTA's offset, and the release offset is held to 5 mV.
-     - settle_time and settle_release_offset at every corner. settle_time stands in
-       signoff/pending on the extracted LNA (see DR8).
+     - settle_time and settle_release_offset at every corner, on the extracted LNA (see DR8).

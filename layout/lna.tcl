@@ -224,11 +224,12 @@ mos nfet_01v8 4 0.5 1 1 {settle_ramp VSS} SETTLE VSS
 mos nfet_01v8 0.5 0.5 1 1 {settle_switch VSS} settle_ramp VSS
 mos nfet_01v8 0.5 0.5 1 1 {settle_switch_b VSS} settle_switch VSS
 mos nfet_01v8 5 20 2 1 {VSS VSS VSS} settle_switch_b VSS
+mos nfet_01v8 0.42 8 1 1 {settle_hold VSS} settle_switch_b VSS   ;# weak, trips near 0.8 VDD
 mos nfet_01v8 0.5 0.5 1 1 {mode_run VSS} MODEB VSS
 mos nfet_01v8 0.5 0.5 1 1 {mode_run VSS} SETTLE VSS
 mos nfet_01v8 0.5 0.5 1 1 {mode_run_b VSS} mode_run VSS
 mos nfet_01v8 0.5 0.5 1 1 {load_run VSS} MODEB VSS
-mos nfet_01v8 0.5 0.5 1 1 {load_run VSS} settle_switch VSS
+mos nfet_01v8 0.5 0.5 1 1 {load_run VSS} settle_hold VSS
 mos nfet_01v8 0.5 0.5 1 1 {load_run_b VSS} load_run VSS
 mos nfet_01v8 1 0.5 1 1 {load_ecg VLNA} load_run VSS
 mos nfet_01v8 1 0.5 1 1 {load_ecg OUT} load_run_b VSS
@@ -285,11 +286,12 @@ mos pfet_01v8 2 0.5 1 1 {settle_ramp VDD} settle_switch VDD
 mos pfet_01v8 1 0.5 1 1 {settle_switch VDD} settle_ramp VDD
 mos pfet_01v8 2 20 5 1 {settle_off "" "" "" "" VDD} IB VDD
 mos pfet_01v8 1 0.5 1 1 {settle_switch_b settle_off} settle_switch VDD
+mos pfet_01v8_lvt 8 1 1 1 {settle_hold VDD} settle_switch_b VDD   ;# lvt, trip follows the switches, long against leakage
 mos pfet_01v8 2 0.5 1 1 {run_nor VDD} MODEB VDD
 mos pfet_01v8 2 0.5 1 1 {mode_run run_nor} SETTLE VDD
 mos pfet_01v8 1 0.5 1 1 {mode_run_b VDD} mode_run VDD
 mos pfet_01v8 2 0.5 1 1 {load_nor VDD} MODEB VDD
-mos pfet_01v8 2 0.5 1 1 {load_run load_nor} settle_switch VDD
+mos pfet_01v8 2 0.5 1 1 {load_run load_nor} settle_hold VDD
 mos pfet_01v8 1 0.5 1 1 {load_run_b VDD} load_run VDD
 channel
 
@@ -317,22 +319,22 @@ proc settle_switch {w cols gate body} {
 row 0
 settle_switch 1.5 {amp_p tee_p} settle_switch_b tee_p
 settle_switch 3 {VLNA tee_p} settle_switch_b tee_p
-settle_switch 0.42 {VLNA tee_p} settle_switch tee_p
+settle_switch 0.42 {VLNA tee_p} settle_hold tee_p
 pseudo_stack VLNA amp_p pseudo_p
 settle_switch 1.5 {amp_n tee_n} settle_switch_b tee_n
 pseudo_stack OUT amp_n pseudo_n 1
 settle_switch 3 {OUT tee_n} settle_switch_b tee_n
-settle_switch 0.42 {VLNA tee_n} settle_switch tee_n
+settle_switch 0.42 {VLNA tee_n} settle_hold tee_n
 # The switch gates swing the whole rail when the switches open. Their tracks go farthest from
 # the input nodes, whose tracks lie side by side, so the two sides pick up the same charge.
-channel {amp_p amp_n VLNA} {settle_switch settle_switch_b}
+channel {amp_p amp_n VLNA} {settle_hold settle_switch_b}
 
 set ota_top $row_base
 set ota_right $row_right
 
 # SPINES
 set west_spines {amp_p amp_n}
-set east_spines {VSS VDD IB MODE MODEB SETTLE settle_ramp settle_switch settle_switch_b \
+set east_spines {VSS VDD IB MODE MODEB SETTLE settle_ramp settle_switch settle_switch_b settle_hold \
     mode_run mode_run_b load_run load_run_b VBN1 VBN2 VBP2 TAIL fold_p fold_n mirror_in \
     tail_leg0 tail_leg1 tail_leg2 tail_leg3 ref_10 vbp2_sink_10 VLNA load_ecg OUT}
 set spine_x [dict create]

@@ -68,9 +68,9 @@ The bench itself was also mended. With vntol at 10 mV for the transient OUT wand
 millivolts between runs with different solver settings. The transient now runs at the default
 vntol, and only the operating point keeps the relaxed one.
 
-settle_time stays in signoff/pending with the ECG figure at ff_hot (13.0 mV at 25 ms, so
-settle_ms reads the run length). The next steps are a still longer hold at the fast corner, where
-the mirror current is highest, and a VLNA tap that the switch gates cannot lift.
+settle_time then stayed in signoff/pending with the ECG figure at ff_hot (13.0 mV at 25 ms, so
+settle_ms read the run length). The lift of VLNA turned out to be the cause, and it came from the
+hold devices rather than from the switch gates (see "The hold devices closed too early" below).
 
 The bench's starting state
 --------------------------
@@ -105,3 +105,69 @@ At ff_hot OUT is already 12.8 mV (ECG) and 8.5 mV (EMG) from rest before the ste
 the power-up pulse ends: the release leaves that much on C2 for good, which is the drift above,
 now seen without a step. The EMG chain, which ended 8.9 mV from rest in the bench's earlier form,
 ends 10.3 mV from rest.
+
+The hold devices closed too early
+---------------------------------
+
+The hold devices took their gate from settle_switch, which falls at once when the release delay
+trips, while the series devices turn off on settle_switch_b's ramp over about 0.2 ms. For that
+time the inverting side's tee joined OUT to VLNA through the outer series device and the hold
+device, and the OTA, which holds OUT at VLNA plus its offset, drove its offset across that path
+into VLNA's 2 Mohm. A waveform dump of the extracted ff_hot run showed VLNA rising by 1.02 mV
+(0.34 mV at tt, scaling with the offset, 90 uV against 28 uV) in exactly the window between
+settle_switch falling and settle_switch_b passing 1 V. amp_p followed VLNA while its own series
+device still conducted and kept 0.92 mV of it, and the OTA's input difference fell from 90 uV to
+12 uV because the loop was loaded. The budget for the release offset at ff_hot is 5 mV on C2's
+0.18 pF, that is 0.9 fC of net difference between the two sides. Gate overlap in this PDK gives
+only 0.06 fC for a 1.5 um gate swinging 2 V, so the channel and overlap charge could not have
+made it.
+
+The hold gate is now its own net, settle_hold, driven from settle_switch_b by a skewed inverter
+(pfet_01v8_lvt 8/1 against nfet_01v8 0.42/8), so each tee breaks before it makes. A DC sweep of
+the series pair with 0.1 mV across it puts the point where it exceeds 10 Gohm at 0.85 V
+(ss_cold), 1.06 V (tt), 1.09 V (ss_hot) and 1.31 V (ff_hot). The inverter trips at 1.00, 1.26,
+1.10 and 1.56 V, so the pair is above 10 Gohm at every corner when the hold devices conduct, and
+OUT's millivolt from VLNA drives well under a picoampere into VLNA's 2 Mohm. The lvt pull-up makes
+the trip follow the switches' own threshold. It is 1 um long because at 0.35 um it leaks 0.66 uA
+at ff_hot with settle_switch_b at VDD, against 4.8 nA now (36 pA at tt). C_L's park switches in
+EMG move 12 pF from OUT onto VLNA, and they now follow settle_hold as well, so they charge VLNA
+only after amp_p has stopped following it. VLNA then returns through its 2 Mohm and takes amp_p
+back with it. This also keeps the 22 pF load on OUT for as long as the switches conduct, as the
+SETTLE-high stability assumes.
+
+The remaining charges on the extracted core are small against the budget. settle_hold couples
+0.052 fF to amp_p and 0.043 fF to amp_n, so its 2 V swing leaves 0.02 fC of difference.
+settle_switch_b couples 0.44 fF and 0.55 fF, and the 0.5 to 0.75 V it still rises after the
+series devices are off leaves under 0.1 fC. lna_settle now takes the switches as open only once
+the hold gate is also within 10 percent of VSS. At ff_hot that comes up to 20 us after
+settle_switch_b reaches 0.9 VDD, and at the other corners the hold gate is down first. The
+release offset is read 0.1 ms after that.
+
+Both attempts on the extracted LNA, four corners, lna_settle. The first had the inverter's pull-up
+at 4/0.35 um against 0.42/4 um (trips 1.11 to 1.71 V), which met both rows but leaked as above.
+
+=======  =======  ===================  ==================  ===================  ==================
+attempt  corner   settle, ECG and EMG  release offset, mV  OUT before the step  OUT at the end, mV
+                                       ECG and EMG         from rest, mV        ECG and EMG
+=======  =======  ===================  ==================  ===================  ==================
+1        tt       0.19, 1.21 ms        1.15, 0.09          1.14, 1.82           3.85, 4.39
+1        ss_cold  0.23, 1.14 ms        1.01, 0.07          0.51, 1.49           4.61, 5.39
+1        ss_hot   0.23, 1.18 ms        0.99, 0.11          1.99, 2.79           4.68, 5.34
+1        ff_hot   0.15, 1.22 ms        1.40, 0.30          3.20, 3.56           4.82, 5.28
+2        tt       0.19, 1.21 ms        0.98, 0.06          1.19, 1.83           3.90, 4.37
+2        ss_cold  0.23, 1.14 ms        0.89, 0.17          0.58, 1.50           4.66, 5.40
+2        ss_hot   0.23, 1.18 ms        0.89, 0.04          2.03, 2.80           4.70, 5.31
+2        ff_hot   0.15, 1.22 ms        1.19, 0.01          3.27, 3.58           4.97, 5.38
+=======  =======  ===================  ==================  ===================  ==================
+
+The runs are build/runs/settle_a1 and build/runs/settle_a2, and the second is the design kept. The
+first attempt also met both rows at the five crossings (at most 1.30 ms and 1.25 mV,
+build/runs/cross_a1). A dump of its ff_hot run shows VLNA moving by 80 uV during the ramp where
+it moved by 1 mV, and amp_p keeping 0.10 to 0.15 mV above VLNA where it kept 0.92 mV. The EMG
+chain's VLNA now dips by 1 mV when the park switches close, and amp_p returns to within 0.12 mV
+of VLNA 0.1 ms later.
+
+lna_ac, lna_stb and lna_noise at tt and ff_hot on the extracted LNA of the second attempt still
+meet every row (gain 39.94 to 39.96 dB, f_L at most 0.17 Hz with the switches fitted and open,
+settle margin 77.7 deg at ff_hot, noise 3.45 uVrms at ff_hot). The runs are build/runs/a2_lna_ac,
+build/runs/a2_lna_stb and build/runs/a2_lna_noise.
