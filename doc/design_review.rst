@@ -72,9 +72,9 @@ says so.
      - The crossings are ff at 70 C and 1.6 V with low passives, and passives against
        transistors.
      - `make crossings` ran each block's shortest bench once at the five crossings, outside CI,
-       last on 2026-12-25. The endpoint deviation reads at most 1.07 LSB there. lna_settle misses
-       at three crossings (crossing_lna_settle in signoff/pending); the results are in
-       doc/crossings.rst.
+       last on 2026-12-25. The endpoint deviation reads at most 1.07 LSB there. lna_settle, rerun
+       alone after the hold devices were made to follow the series switches, meets both settle
+       rows at every crossing. The results are in doc/crossings.rst.
    * - DR8
      - Electrodes with 300 mV between them are attached to a powered channel. The step passes C1,
        rails OUT and opens the loop, so only the pseudo-resistors can recharge the inputs. With
