@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/hopewell.toml
 CORNER ?= tt
 LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
-BENCHES := lna_ac lna_noise lna_stb lna_settle psrr driver_stb ref_startup adc_dc channel lna_gmin
+BENCHES := lna_ac lna_cmrr lna_noise lna_stb lna_settle psrr driver_stb ref_startup adc_dc channel lna_gmin
 
 export PDK_ROOT
 export TMPDIR := /tmp

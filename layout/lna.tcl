@@ -29,14 +29,14 @@ proc via {kind x y} {
 
 # The kit's generators draw at the origin of the edit cell, so every device size gets a cell of
 # its own, placed with its origin at (x, y).
-proc place {cell x y draw} {
+proc place {cell x y draw {orientation ""}} {
     if {[cellname list exists $cell] eq 0} {
         load $cell -silent
         uplevel 1 $draw
         load lna -silent
     }
     box values [grid $x]um [grid $y]um [grid $x]um [grid $y]um
-    getcell $cell child 0 0
+    getcell $cell {*}$orientation child 0 0
 }
 
 proc label_on {name layer x y} {
@@ -325,7 +325,7 @@ settle_switch 3 {OUT tee_n} settle_switch_b tee_n
 settle_switch 0.42 {VLNA tee_n} settle_switch tee_n
 # The switch gates swing the whole rail when the switches open. Their tracks go farthest from
 # the input nodes, whose tracks lie side by side, so the two sides pick up the same charge.
-channel {amp_p amp_n VLNA} {settle_switch settle_switch_b}
+channel {tee_p amp_p amp_n tee_n} {VLNA settle_switch settle_switch_b}   ;# each input between its tee and the other input
 
 set ota_top $row_base
 set ota_right $row_right
@@ -341,7 +341,10 @@ foreach net $west_spines {
     dict set spine_x $net $x
     set x [expr {$x - 1.2}]
 }
-set west_edge $x
+# Grounded metal 4 lines flank the input spines, so each spine has the other on one side and VSS
+# on the other.
+set shield_x [list [expr {[dict get $spine_x [lindex $west_spines 0]] + 1.2}] $x]
+set west_edge [expr {$x - 1.2}]
 set x [expr {$ota_right + 3.0}]
 foreach net $east_spines {
     dict set spine_x $net $x
@@ -350,14 +353,18 @@ foreach net $east_spines {
 set east_edge $x
 
 # C1 AND C2
-# One array of 10 x 10 um units: twenty columns of ten C1 units in the order ABBA (A holds
-# amp_p over INP, B amp_n over INN), a row below them with C2 under its own side's columns,
-# and a ring of grounded dummies. All columns leave on metal 4 to buses on the north side.
+# One array of 10 x 10 um units: twenty columns of ten C1 units (A holds amp_p over INP, B amp_n
+# over INN), a row below them with C2 under its own side's columns, and a ring of grounded
+# dummies. All columns leave on metal 4 to buses on the north side.
+# The kit's unit has its bottom-plate strap on one side, so the east half is drawn as the mirror
+# image of the west half with A and B swapped. Each input node then sees the same neighbours,
+# the same edge of the dummy ring and the same bus crossings.
 
 set unit 10
 set unit_dx 13.2
 set unit_dy 11.6
 set columns 20
+set column_order ABABABBABBAABAABABAB   ;# equal centroids
 set array_east [expr {$west_edge - 10.0}]
 set array_x0 [expr {$array_east - 6.66 - ($columns - 1) * $unit_dx - $unit_dx - 8.0}]
 proc ux {col} {global array_x0 unit_dx; return [expr {$array_x0 + $col * $unit_dx}]}
@@ -366,8 +373,15 @@ set c2_y 16.0                   ;# C2 row; the C1 rows follow at the unit pitch
 proc uy {row} {global c2_y unit_dy; return [expr {$c2_y + $row * $unit_dy}]}
 set south_dummy_y [expr {$c2_y - $unit_dy - 4.0}]
 
+# mirror line of the array, and the metal 4 straps of a unit's top and bottom plates
+set array_axis [expr {([ux [expr {$columns / 2 - 1}]] + [ux [expr {$columns / 2}]]) / 2.0 + 0.73}]
+proc flip {x} {global array_axis; return [expr {2.0 * $array_axis - $x}]}
+proc mirrored {col} {global columns; return [expr {$col >= $columns / 2}]}
+proc top_x {col} {return [expr {[mirrored $col] ? [ux $col] + 1.46 : [ux $col]}]}
+proc bottom_x {col} {return [expr {[mirrored $col] ? [ux $col] - 4.94 : [ux $col] + 6.4}]}
+
 # One unit or a column of units; the generator's box centre sits 0.73 east of the unit.
-proc mim {w x y ny} {
+proc mim {w x y ny {mirror 0}} {
     global unit_dy
     set pitch [expr {$w + 1.6}]
     set yc [expr {$y + ($ny - 1) * $pitch / 2.0}]
@@ -375,28 +389,30 @@ proc mim {w x y ny} {
         [list w $w l $w nx 1 ny $ny tconnect 1 bconnect 1]]
     place [string map {. p} mim_w${w}_ny$ny] [expr {$x + 0.73}] $yc {
         sky130::sky130_fd_pr__cap_mim_m3_1_draw $params
-    }
+    } [expr {$mirror ? "h" : ""}]
 }
 
+# Each input node's bus lies between its own side's input bus and the other node's bus.
 set bus_y0 [expr {[uy 10] + 7.0}]
 set bus_pitch 1.6
-set buses {INN INP amp_n amp_p}
+set buses {INN amp_n amp_p INP}
 proc bus_y {net} {global buses bus_y0 bus_pitch; return [expr {$bus_y0 + [lsearch $buses $net] * $bus_pitch}]}
-set north_dummy_y [expr {[bus_y amp_p] + 7.0}]
+set north_dummy_y [expr {[bus_y INP] + 7.0}]
 
 set west_vss [expr {[ux -1] - 7.0}]
-set east_vss [expr {[ux $columns] + 8.0}]
+set east_vss [flip $west_vss]
 
 for {set col 0} {$col < $columns} {incr col} {
-    set side [expr {($col % 4 == 0 || $col % 4 == 3) ? "p" : "n"}]
+    set side [expr {[string index $column_order $col] eq "A" ? "p" : "n"}]
     set top amp_$side
     set bottom [expr {$side eq "p" ? "INP" : "INN"}]
-    set x [ux $col]
-    mim $unit $x [uy 1] 10
+    mim $unit [ux $col] [uy 1] 10 [mirrored $col]
+    set x [top_x $col]
     rect m4 [expr {$x - 0.26}] [expr {[uy 10] + 5.0}] [expr {$x + 0.26}] [expr {[bus_y $top] + 0.3}]
     via via3 $x [bus_y $top]
-    rect m4 [expr {$x + 6.14}] [expr {[uy 10] + 5.0}] [expr {$x + 6.66}] [expr {[bus_y $bottom] + 0.3}]
-    via via3 [expr {$x + 6.4}] [bus_y $bottom]
+    set x [bottom_x $col]
+    rect m4 [expr {$x - 0.26}] [expr {[uy 10] + 5.0}] [expr {$x + 0.26}] [expr {[bus_y $bottom] + 0.3}]
+    via via3 $x [bus_y $bottom]
 }
 foreach net $buses {
     set end [expr {[lsearch $west_spines $net] >= 0 ? [dict get $spine_x $net] : [ux $columns] + 9.0}]
@@ -405,31 +421,31 @@ foreach net $buses {
 label_on INP metal3 [expr {[ux 0] - 0.5}] [bus_y INP]
 label_on INN metal3 [expr {[ux 0] - 0.5}] [bus_y INN]
 
-# C2: one unit per side below column 9 (amp_n) and column 8 (amp_p)
-foreach {col top} {8 amp_p 9 amp_n} {
-    set x [ux $col]
-    mim $unit $x [uy 0] 1
+# C2: one unit per side below column 9 (amp_n) and its mirror image, column 10 (amp_p)
+foreach {col top} {9 amp_n 10 amp_p} {
+    mim $unit [ux $col] [uy 0] 1 [mirrored $col]
+    set x [top_x $col]
     rect m4 [expr {$x - 0.26}] [expr {[uy 0] + 4.6}] [expr {$x + 0.26}] [expr {[uy 1] - 5.6}]
     rect m3 [expr {$x - 0.5}] [expr {[uy 0] - 7.5}] [expr {$x + 0.5}] [expr {[uy 0] - 5.0}]
     via via2 $x [expr {[uy 0] - 7.1}]
 }
-set c2_feed [dict create VLNA [ux 8] OUT [ux 9]]
+set c2_feed [dict create OUT [top_x 9] VLNA [top_x 10]]
 
 # dummy ring and the rest of the C2 row, each run shorted and grounded by one metal 4 band
 proc dummy_run {y cols x1 x2} {
-    foreach col $cols {mim 10 [ux $col] $y 1}
+    foreach col $cols {mim 10 [ux $col] $y 1 [mirrored $col]}
     rect m4 $x1 [expr {$y - 0.5}] $x2 [expr {$y + 0.5}]
 }
-dummy_run [uy 0] {-1 0 1 2 3 4 5 6 7} [expr {$west_vss - 0.3}] [expr {[ux 7] + 6.6}]
-dummy_run [uy 0] {10 11 12 13 14 15 16 17 18 19 20} [expr {[ux 10] - 4.6}] [expr {$east_vss + 0.3}]
+dummy_run [uy 0] {-1 0 1 2 3 4 5 6 7 8} [expr {$west_vss - 0.3}] [expr {[ux 8] + 6.6}]
+dummy_run [uy 0] {11 12 13 14 15 16 17 18 19 20} [flip [expr {[ux 8] + 6.6}]] [expr {$east_vss + 0.3}]
 for {set row 1} {$row <= 10} {incr row} {
     dummy_run [uy $row] -1 [expr {$west_vss - 0.3}] [expr {[ux -1] + 6.6}]
-    dummy_run [uy $row] $columns [expr {[ux $columns] - 4.6}] [expr {$east_vss + 0.3}]
+    dummy_run [uy $row] $columns [flip [expr {[ux -1] + 6.6}]] [expr {$east_vss + 0.3}]
 }
 set ring_cols {}
 for {set col -1} {$col <= $columns} {incr col} {lappend ring_cols $col}
 dummy_run $south_dummy_y $ring_cols [expr {$west_vss - 0.3}] [expr {$east_vss + 0.3}]
-dummy_run $north_dummy_y $ring_cols [expr {$west_vss - 0.3}] [expr {[ux $columns] + 6.6}]
+dummy_run $north_dummy_y $ring_cols [expr {$west_vss - 0.3}] [expr {$east_vss + 0.3}]
 rect m4 [expr {$west_vss - 0.3}] [expr {$south_dummy_y - 0.5}] [expr {$west_vss + 0.3}] [expr {$north_dummy_y + 0.5}]
 rect m4 [expr {$east_vss - 0.3}] [expr {$south_dummy_y - 0.5}] [expr {$east_vss + 0.3}] [expr {[uy 10] + 0.5}]
 
@@ -509,6 +525,13 @@ foreach {net x} $spine_x {
     set y2 [tcl::mathfunc::max {*}$ys]
     rect m4 [expr {$x - 0.2}] [expr {$y1 - 0.3}] [expr {$x + 0.2}] [expr {$y2 + 0.3}]
 }
+
+# spine shields, grounded through the dummy band of the array's top row
+set shield_top [tcl::mathfunc::max {*}[concat {*}[lmap net $west_spines {dict get $spine_ends $net}]]]
+foreach x $shield_x {
+    rect m4 [expr {$x - 0.2}] [expr {[uy 10] - 0.5}] [expr {$x + 0.2}] [expr {$shield_top + 0.5}]
+}
+rect m4 $east_vss [expr {[uy 10] - 0.5}] [tcl::mathfunc::max {*}$shield_x] [expr {[uy 10] + 0.5}]
 
 # PORTS
 foreach net {VDD VSS OUT VLNA IB MODE SETTLE} {

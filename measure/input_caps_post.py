@@ -1,0 +1,53 @@
+"""Extracted capacitance of the LNA's two input nodes to VSS and to the opposite input, in fF."""
+
+import os
+import sys
+from pathlib import Path
+
+from .coupling_post import subcircuit, value_of
+from .figures import MeasureError, print_figure
+
+PAIRS = {
+    "amp_n_vss_ff": ("amp_n", "VSS"),
+    "amp_n_inp_ff": ("amp_n", "INP"),
+    "amp_p_vss_ff": ("amp_p", "VSS"),
+    "amp_p_inn_ff": ("amp_p", "INN"),
+}
+
+
+def input_caps(lines):
+    totals = dict.fromkeys(PAIRS, 0.0)
+    found = dict.fromkeys(PAIRS, False)
+    for number, line in enumerate(lines, 1):
+        words = line.split()
+        if not words[0].upper().startswith("C") or len(words) < 4:
+            continue
+        pair = set(words[1:3])
+        for name, nets in PAIRS.items():
+            if pair == set(nets):
+                totals[name] += value_of(words[3], f"line {number}") * 1e15
+                found[name] = True
+    missing = [name for name in PAIRS if not found[name]]
+    if missing:
+        raise MeasureError(f"no extracted capacitance for {', '.join(missing)}")
+    return totals
+
+
+def main(folder):
+    path = Path(folder) / "cells.spice"
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing")
+    text = path.read_text()
+    if "extracted by Magic" not in text:
+        print("* input node capacitances not measured: lna is simulated from its schematic")
+        return
+    for name, value in input_caps(subcircuit(text, "lna")).items():
+        print_figure(name, value)
+
+
+if __name__ == "__main__":
+    try:
+        main(os.environ["SIGNOFF_DIR"])
+    except (MeasureError, KeyError) as error:
+        print(f"input caps post: {error}", file=sys.stderr)
+        sys.exit(1)

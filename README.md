@@ -170,6 +170,7 @@ resistors and capacitors high at ss and low at ff. VREF is 1.2 V at every corner
 | bench | what it does |
 |---|---|
 | lna_ac | both modes through the electrode model (51 kohm and 47 nF, 300 mV offset) into the driver; gain at 20 Hz, f_H, f_L, OUT's DC level, and on the extracted LNA the coupling from OUT to the inverting input |
+| lna_cmrr | 50 Hz on both electrodes (51 kohm and 47 nF each, 300 mV offset on INP) against the differential gain of the same chain, at the driver output in both modes; on the extracted LNA each input node's capacitance to VSS and to the opposite input |
 | lna_noise | ECG, .noise integrated from 0.7 to 250 Hz with shares of pair, sinks, mirror and pseudo-resistors, plus the junction noise of the pseudo-resistors and of the inner settle switches, calculated from their conductance |
 | lna_stb | loop phase margin of each mode into the driver and C_L (Tian probe), and with SETTLE high; the margin in the window after release is printed with no row |
 | lna_settle | 300 mV electrode step with a 1 ms SETTLE pulse in both modes: time until OUT is back within 10 mV of its rest level for good, offset 0.1 ms after the switches open, OUT's level at 25 ms, and OUT at 25 ms in EMG without the pulse |
