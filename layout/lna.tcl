@@ -325,7 +325,7 @@ settle_switch 3 {OUT tee_n} settle_switch_b tee_n
 settle_switch 0.42 {VLNA tee_n} settle_switch tee_n
 # The switch gates swing the whole rail when the switches open. Their tracks go farthest from
 # the input nodes, whose tracks lie side by side, so the two sides pick up the same charge.
-channel {tee_p amp_p amp_n tee_n} {VLNA settle_switch settle_switch_b}   ;# each input between its tee and the other input
+channel {tee_p amp_p amp_n tee_n pseudo_p_mid1} {settle_switch settle_switch_b}   ;# each input between its tee and the other input, VLNA a track clear
 
 set ota_top $row_base
 set ota_right $row_right
