@@ -129,6 +129,9 @@ corner.
 The LNA core is drawn by one Magic script, layout/lna.tcl, which places the kit's device
 generators on fixed tracks: the input pair as a common-centroid array with dummies, C1 and C2 as
 one array of the same unit inside a dummy ring, C_L in its own array behind grounded dummies.
+The C1 and C2 array's east half is the mirror image of its west half with the two sides
+swapped, so the two input nodes carry the same parasitics (failure note "Common-mode rejection
+of the extracted LNA"), and lna_cmrr holds them to it.
 `make layout` writes build/layout/lna.gds, and `make plots` draws doc/lna_layout.png from it with
 layout/plot_lna.py. signoff/lna.toml runs DRC, LVS and the capacitance extraction, and every LNA
 row of signoff/hopewell.toml runs on the extracted netlist.
