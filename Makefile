@@ -91,7 +91,7 @@ gmin:
 # CROSSINGS
 # Each block's shortest bench at the crossing corners, once, outside CI.
 CROSSINGS := ff_hot_low_supply,tt_passives_high,tt_passives_low,ss_passives_low,ff_passives_high
-CROSSING_BENCHES := lna_ac lna_settle lna_stb driver_stb ref_startup adc_dc
+CROSSING_BENCHES := lna_ac lna_cmrr lna_settle lna_stb driver_stb ref_startup adc_dc
 
 crossings: rtl layout
 	signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) -j 6 --out build/crossings > build/crossings.log

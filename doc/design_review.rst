@@ -5,7 +5,10 @@ The plan was reviewed before design work by reviewers who had only the requireme
 plan, each hunting one kind of failure with a worked case. A second review of the plan later
 added four cases (DR8 to DR11), and a third, of the plan changed for settling, the first
 conversion and the CI budget, added DR12 to DR16. A reviewer who had the specification, that
-plan and the first-cut netlists then added DR17 to DR20. The table keeps each finding, the fix,
+plan and the first-cut netlists then added DR17 to DR20. The channel with its LNA drawn was
+reviewed from the extracted netlist, waveform dumps and a clean-clone CI, and a reviewer who had
+the specification, the changed plan and the netlists worked cases through the plan's new parts,
+which added DR21 to DR25. The table keeps each finding, the fix,
 and the test or run that covers it now. Where a finding is covered only by later work, the entry
 says so.
 
@@ -208,3 +211,56 @@ says so.
      - medium
      - OUT's rest level is VLNA plus the OTA's offset, and the release offset is held to 5 mV.
      - settle_time and settle_release_offset at every corner, on the extracted LNA (see DR8).
+   * - DR21
+     - At ff_hot the release left 12.8 mV across C2 against a 5 mV row. The hold devices turned
+       on at once while the series devices turned off over 0.2 ms, so the inverting side's tee
+       joined OUT to VLNA and the OTA's offset drove about 0.5 nA into VLNA's 2 Mohm. VLNA rose
+       1.02 mV and amp_p kept 0.92 mV of it.
+     - high
+     - Each tee breaks before it makes. The hold devices and C_L's park switches follow a new
+       net, settle_hold, from a skewed inverter on settle_switch_b that trips above the voltage
+       at which the series devices are off at every corner. The charges left are sized against
+       0.9 fC at ff_hot (0.02 fC from settle_hold, under 0.1 fC from settle_switch_b).
+     - settle_time and settle_release_offset at every corner on the extracted LNA
+       (at most 1.22 ms and 0.95 mV, build/runs/merged_lna), and lna_settle at the five crossings
+       (doc/crossings.rst). doc/failures/lna-settle-extracted.rst keeps both attempts.
+   * - DR22
+     - CI took 85.3 minutes on two cores in one clean-clone run and 106.6 in another, so the
+       landing's 120 minutes left 13 to 35 minutes before the converter is drawn. adc_dc and the
+       channel alone were 80 and 55 CPU-minutes.
+     - high
+     - Each share is cycles times cost times runs. The channel judges 20 conversions of a 400 Hz
+       tone (368 cycles a corner in place of 688), with the model's channel tone moved alike.
+       lna_stb solves its operating points at gmin 1e-12 S, where its margins are within 0.02 deg
+       of those at 1e-20 S and no gmin stepping is needed (32 s at tt in place of 7.8 minutes).
+       adc_dc keeps its coverage. The budget is 160 CPU-minutes on eight cores and 100 minutes
+       on two.
+     - The README records the wall and CPU time of the clean-clone CI on eight cores and on
+       two, with each bench's share.
+   * - DR23
+     - Bit lines on met2 under the array pass beneath the met4 top-plate straps in the gaps
+       between plates, which puts 0.7 to 1.5 LSB on the carry of bit 5.
+     - high
+     - Bit lines on met1 under grounded met2 strips, a carry row of the project's own at 0.25 LSB.
+     - Belongs to the drawn converter, which is not drawn yet (signoff/pending).
+   * - DR24
+     - The extracted LNA rejected a 50 Hz common-mode input by 64 to 67 dB against 94 to 97 dB
+       on the schematic, because the two input nodes' parasitics differed (amp_n 37.2 fF to INP
+       and 49.1 fF to VSS, amp_p 22.7 fF to INN and 65.9 fF to VSS).
+     - high
+     - The C1 and C2 array's east half mirrors its west half with the sides swapped, the buses
+       run INN, amp_n, amp_p, INP, grounded lines flank the input spines, and each input track
+       of the settle row lies between its own tee and the other input. The nodes now carry
+       60.73 and 60.77 fF to VSS and 31.05 and 31.13 fF to the opposite input.
+     - lna_cmrr (at least 80 dB at every corner) and lna_cmrr_mismatch (eight samples at tt) on
+       the extracted LNA, 86.8 to 88.2 dB over the corners (build/runs/merged_lna). lna_cmrr prints the four node capacitances beside the figure
+       (doc/failures/lna-common-mode.rst).
+   * - DR25
+     - The power table assumed a 1 Mohm divider and a 1 uA driver tail, and could not place
+       1 uW from VREF.
+     - medium
+     - The table is taken from the netlists: the divider is 0.6 Mohm (2 uA from VREF) and the
+       driver's tail 1.5 uA. Neither is cut for power, since VCM's source impedance and the
+       array's settling after a 0.9 V step depend on them.
+     - power_emg at tt, with the VDD, VREF and controller shares printed; the README's power
+       table and doc/datasheet_rows.md give the EMG power at every corner from the clean-clone CI.

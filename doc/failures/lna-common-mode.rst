@@ -115,3 +115,9 @@ as before.
 
 Note that the settle row's share holds only while that row keeps its present order. A change
 to the settle devices must be followed by a new extraction and a run of lna_cmrr.
+
+With the hold gate of the settle path added (doc/failures/lna-settle-extracted.rst) the settle
+row gained the settle_hold track, and the nodes read 60.73 and 60.77 fF to VSS and 31.05 and
+31.13 fF to the opposite input. lna_cmrr then reads 87.6, 88.2, 88.1 and 86.8 dB at tt,
+ss_cold, ss_hot and ff_hot (build/runs/merged_lna), and lna_settle meets both rows at every
+corner.

@@ -171,3 +171,8 @@ lna_ac, lna_stb and lna_noise at tt and ff_hot on the extracted LNA of the secon
 meet every row (gain 39.94 to 39.96 dB, f_L at most 0.17 Hz with the switches fitted and open,
 settle margin 77.7 deg at ff_hot, noise 3.45 uVrms at ff_hot). The runs are build/runs/a2_lna_ac,
 build/runs/a2_lna_stb and build/runs/a2_lna_noise.
+
+The common-mode redraw (doc/failures/lna-common-mode.rst) then moved the tee and input tracks of
+the settle row. On the layout with both changes, lna_settle settles within 0.23 ms (ECG) and
+1.22 ms (EMG) at every corner, with release offsets of at most 0.95 mV (ECG, ff_hot) and OUT
+at most 5.5 mV from rest at the end of the run (build/runs/merged_lna).
