@@ -65,15 +65,23 @@ def coupling(lines, out="OUT", node="amp_n", source="INN"):
             "coupling_out_inn_ff": abs(total - overlap) * 1e15}
 
 
-def main(folder):
+def extracted_lna(folder, what):
+    """The extracted lna subcircuit from the run's cells.spice, or None where lna is a schematic."""
     path = Path(folder) / "cells.spice"
     if not path.is_file():
         raise MeasureError(f"{path} is missing")
     text = path.read_text()
     if "extracted by Magic" not in text:
-        print("* coupling not measured: lna is simulated from its schematic")
+        print(f"* {what} not measured: lna is simulated from its schematic")
+        return None
+    return subcircuit(text, "lna")
+
+
+def main(folder):
+    lines = extracted_lna(folder, "coupling")
+    if lines is None:
         return
-    for name, value in coupling(subcircuit(text, "lna")).items():
+    for name, value in coupling(lines).items():
         print_figure(name, value)
 
 

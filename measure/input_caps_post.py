@@ -2,9 +2,8 @@
 
 import os
 import sys
-from pathlib import Path
 
-from .coupling_post import subcircuit, value_of
+from .coupling_post import extracted_lna, value_of
 from .figures import MeasureError, print_figure
 
 PAIRS = {
@@ -34,14 +33,10 @@ def input_caps(lines):
 
 
 def main(folder):
-    path = Path(folder) / "cells.spice"
-    if not path.is_file():
-        raise MeasureError(f"{path} is missing")
-    text = path.read_text()
-    if "extracted by Magic" not in text:
-        print("* input node capacitances not measured: lna is simulated from its schematic")
+    lines = extracted_lna(folder, "input node capacitances")
+    if lines is None:
         return
-    for name, value in input_caps(subcircuit(text, "lna")).items():
+    for name, value in input_caps(lines).items():
         print_figure(name, value)
 
 
