@@ -9,19 +9,23 @@ adc_dc: sixteen DC levels through driver, CDAC, comparator and co-simulated SAR 
 .option trtol=1
 
 * TIMING
-* Level j changes at cycle change_cycle of frame first + j*hold. At 16 kHz the
-* sampling kick on VCM settles within SAMPLE_TOP, so the change can fall in a
-* conversion and the next frame is judged. At 128 kHz it would not, so the
-* change falls just after a sampling phase starts and that frame takes the
-* kick. Keep these values equal to their copies in the control section.
-.param fclk_ecg=16k ecg_first=0 ecg_hold=1 ecg_cycle=5 ecg_frames=17
-.param fclk_emg=128k emg_first=1 emg_hold=2 emg_cycle=0 emg_frames=33
+* Each level is applied at a cycle of a frame, and the first frame that samples
+* it once the driver has settled is judged. At 16 kHz every level changes at
+* cycle 5, during a conversion, and the next frame is judged. At 128 kHz the
+* steps of 0.5 V or more (levels 1 to 7) change just after a sampling phase
+* starts, so that frame takes the kick and is converted as the first conversion
+* after the step, and the next frame is judged; the smaller steps change at
+* cycle 5 as at 16 kHz, which saves a frame each, since a SAR transient costs
+* by clock cycles. Keep the frames and cycles equal to their copies in the
+* control section.
+.param fclk_ecg=16k ecg_frames=17
+.param fclk_emg=128k emg_frames=24
 .param edge=5n level_delay=1u level_edge=1u
 .param per_ecg={1/fclk_ecg} per_emg={1/fclk_emg}
 .param ecg_end={16*ecg_frames*per_ecg}
 .param emg_start={ecg_end + per_ecg/2}
-.func ecg_level(j) {(16*(ecg_first + j*ecg_hold) + ecg_cycle)*per_ecg + level_delay}
-.func emg_level(j) {emg_start + (16*(emg_first + j*emg_hold) + emg_cycle)*per_emg + level_delay}
+.func ecg_change(frame, cycle) {(16*frame + cycle)*per_ecg + level_delay}
+.func emg_change(frame, cycle) {emg_start + (16*frame + cycle)*per_emg + level_delay}
 
 * SUPPLY AND REFERENCE
 Vsupply vdd 0 {vdd}
@@ -42,38 +46,38 @@ Vreset reset_n 0 pwl(0 0 {per_ecg/4} 0 {per_ecg/4 + edge} {vdd}
 
 * INPUT LEVELS
 Vlevel level 0 pwl(0 0.6
-+ {ecg_level(0)} 0.6 {ecg_level(0) + level_edge} 0.15
-+ {ecg_level(1)} 0.15 {ecg_level(1) + level_edge} 1.05
-+ {ecg_level(2)} 1.05 {ecg_level(2) + level_edge} 0.21
-+ {ecg_level(3)} 0.21 {ecg_level(3) + level_edge} 0.99
-+ {ecg_level(4)} 0.99 {ecg_level(4) + level_edge} 0.27
-+ {ecg_level(5)} 0.27 {ecg_level(5) + level_edge} 0.93
-+ {ecg_level(6)} 0.93 {ecg_level(6) + level_edge} 0.33
-+ {ecg_level(7)} 0.33 {ecg_level(7) + level_edge} 0.87
-+ {ecg_level(8)} 0.87 {ecg_level(8) + level_edge} 0.39
-+ {ecg_level(9)} 0.39 {ecg_level(9) + level_edge} 0.81
-+ {ecg_level(10)} 0.81 {ecg_level(10) + level_edge} 0.45
-+ {ecg_level(11)} 0.45 {ecg_level(11) + level_edge} 0.75
-+ {ecg_level(12)} 0.75 {ecg_level(12) + level_edge} 0.51
-+ {ecg_level(13)} 0.51 {ecg_level(13) + level_edge} 0.69
-+ {ecg_level(14)} 0.69 {ecg_level(14) + level_edge} 0.57
-+ {ecg_level(15)} 0.57 {ecg_level(15) + level_edge} 0.63
-+ {emg_level(0)} 0.63 {emg_level(0) + level_edge} 0.15
-+ {emg_level(1)} 0.15 {emg_level(1) + level_edge} 1.05
-+ {emg_level(2)} 1.05 {emg_level(2) + level_edge} 0.21
-+ {emg_level(3)} 0.21 {emg_level(3) + level_edge} 0.99
-+ {emg_level(4)} 0.99 {emg_level(4) + level_edge} 0.27
-+ {emg_level(5)} 0.27 {emg_level(5) + level_edge} 0.93
-+ {emg_level(6)} 0.93 {emg_level(6) + level_edge} 0.33
-+ {emg_level(7)} 0.33 {emg_level(7) + level_edge} 0.87
-+ {emg_level(8)} 0.87 {emg_level(8) + level_edge} 0.39
-+ {emg_level(9)} 0.39 {emg_level(9) + level_edge} 0.81
-+ {emg_level(10)} 0.81 {emg_level(10) + level_edge} 0.45
-+ {emg_level(11)} 0.45 {emg_level(11) + level_edge} 0.75
-+ {emg_level(12)} 0.75 {emg_level(12) + level_edge} 0.51
-+ {emg_level(13)} 0.51 {emg_level(13) + level_edge} 0.69
-+ {emg_level(14)} 0.69 {emg_level(14) + level_edge} 0.57
-+ {emg_level(15)} 0.57 {emg_level(15) + level_edge} 0.63)
++ {ecg_change(0, 5)} 0.6 {ecg_change(0, 5) + level_edge} 0.15
++ {ecg_change(1, 5)} 0.15 {ecg_change(1, 5) + level_edge} 1.05
++ {ecg_change(2, 5)} 1.05 {ecg_change(2, 5) + level_edge} 0.21
++ {ecg_change(3, 5)} 0.21 {ecg_change(3, 5) + level_edge} 0.99
++ {ecg_change(4, 5)} 0.99 {ecg_change(4, 5) + level_edge} 0.27
++ {ecg_change(5, 5)} 0.27 {ecg_change(5, 5) + level_edge} 0.93
++ {ecg_change(6, 5)} 0.93 {ecg_change(6, 5) + level_edge} 0.33
++ {ecg_change(7, 5)} 0.33 {ecg_change(7, 5) + level_edge} 0.87
++ {ecg_change(8, 5)} 0.87 {ecg_change(8, 5) + level_edge} 0.39
++ {ecg_change(9, 5)} 0.39 {ecg_change(9, 5) + level_edge} 0.81
++ {ecg_change(10, 5)} 0.81 {ecg_change(10, 5) + level_edge} 0.45
++ {ecg_change(11, 5)} 0.45 {ecg_change(11, 5) + level_edge} 0.75
++ {ecg_change(12, 5)} 0.75 {ecg_change(12, 5) + level_edge} 0.51
++ {ecg_change(13, 5)} 0.51 {ecg_change(13, 5) + level_edge} 0.69
++ {ecg_change(14, 5)} 0.69 {ecg_change(14, 5) + level_edge} 0.57
++ {ecg_change(15, 5)} 0.57 {ecg_change(15, 5) + level_edge} 0.63
++ {emg_change(0, 5)} 0.63 {emg_change(0, 5) + level_edge} 0.15
++ {emg_change(2, 0)} 0.15 {emg_change(2, 0) + level_edge} 1.05
++ {emg_change(4, 0)} 1.05 {emg_change(4, 0) + level_edge} 0.21
++ {emg_change(6, 0)} 0.21 {emg_change(6, 0) + level_edge} 0.99
++ {emg_change(8, 0)} 0.99 {emg_change(8, 0) + level_edge} 0.27
++ {emg_change(10, 0)} 0.27 {emg_change(10, 0) + level_edge} 0.93
++ {emg_change(12, 0)} 0.93 {emg_change(12, 0) + level_edge} 0.33
++ {emg_change(14, 0)} 0.33 {emg_change(14, 0) + level_edge} 0.87
++ {emg_change(15, 5)} 0.87 {emg_change(15, 5) + level_edge} 0.39
++ {emg_change(16, 5)} 0.39 {emg_change(16, 5) + level_edge} 0.81
++ {emg_change(17, 5)} 0.81 {emg_change(17, 5) + level_edge} 0.45
++ {emg_change(18, 5)} 0.45 {emg_change(18, 5) + level_edge} 0.75
++ {emg_change(19, 5)} 0.75 {emg_change(19, 5) + level_edge} 0.51
++ {emg_change(20, 5)} 0.51 {emg_change(20, 5) + level_edge} 0.69
++ {emg_change(21, 5)} 0.69 {emg_change(21, 5) + level_edge} 0.57
++ {emg_change(22, 5)} 0.57 {emg_change(22, 5) + level_edge} 0.63)
 Rsource level drv_in 10k
 
 * ANALOG BLOCKS
@@ -105,20 +109,16 @@ Bcode code 0 v = (512*v(d9) + 256*v(d8) + 128*v(d7) + 64*v(d6) + 32*v(d5)
 .control
 set num_threads=1
 let fclk = vector(2)
-let first = vector(2)
-let hold = vector(2)
-let change_cycle = vector(2)
 let frames = vector(2)
 let fclk[0] = 16e3
-let first[0] = 0
-let hold[0] = 1
-let change_cycle[0] = 5
 let frames[0] = 17
 let fclk[1] = 128e3
-let first[1] = 1
-let hold[1] = 2
-let change_cycle[1] = 0
-let frames[1] = 33
+let frames[1] = 24
+* frame and cycle at which each level is applied, as in the source above
+compose ecg_frame values 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+compose ecg_cycle values 5 5 5 5 5 5 5 5 5 5 5 5 5 5 5 5
+compose emg_frame values 0 2 4 6 8 10 12 14 15 16 17 18 19 20 21 22
+compose emg_cycle values 5 0 0 0 0 0 0 0 5 5 5 5 5 5 5 5
 compose levels values 0.15 1.05 0.21 0.99 0.27 0.93 0.33 0.87 0.39 0.81 0.45 0.75 0.51 0.69 0.57 0.63
 let lsb = 1/1024
 let level_delay = 1u
@@ -160,15 +160,31 @@ while rate < 2
   * JUDGED CONVERSIONS
   * The driver output just before a frame samples must lie within 0.25 LSB
   * of its value at the last clock edge before the next level is applied.
+  * After the last level, the next change is taken to fall in the last frame
+  * at the last level's cycle.
   let level = 0
   while level < 16
     let vin_v = levels[level]
-    let t_change = start + (16*(first[rate] + level*hold[rate]) + change_cycle[rate])*per + level_delay
-    let t_next = t_change + 16*hold[rate]*per
+    if rate = 0
+      let change_frame = ecg_frame[level]
+      let change_cycle = ecg_cycle[level]
+    else
+      let change_frame = emg_frame[level]
+      let change_cycle = emg_cycle[level]
+    end
+    if level < 15
+      if rate = 0
+        let t_next = start + (16*ecg_frame[level + 1] + ecg_cycle[level + 1])*per + level_delay
+      else
+        let t_next = start + (16*emg_frame[level + 1] + emg_cycle[level + 1])*per + level_delay
+      end
+    else
+      let t_next = start + (16*(frames[rate] - 1) + change_cycle)*per + level_delay
+    end
     let t_final = t_next - level_delay - 0.1u
     meas tran drv_final find v(adc_in) at=$&t_final
     let judged = -1
-    let frame = first[rate] + level*hold[rate] + 1
+    let frame = change_frame + 1
     while (start + (16*frame + 3)*per) < t_next
       let t_start = start + 16*frame*per - 0.1u
       meas tran drv_start find v(adc_in) at=$&t_start
@@ -198,10 +214,11 @@ while rate < 2
     end
 
     * FIRST CONVERSION AFTER THE STEP
-    * At 128 kHz the frame that samples the new level is converted too, and the
-    * post script compares it with the settled code of the same level.
-    if change_cycle[rate] = 0
-      let first_frame = first[rate] + level*hold[rate]
+    * Where a level is applied at cycle 0, the frame that samples it is
+    * converted too, and the post script compares it with the settled code of
+    * the same level.
+    if change_cycle = 0
+      let first_frame = change_frame
       let t_code = start + (16*first_frame + 15.5)*per
       let t_from = start + (16*first_frame + 13.5)*per
       let t_to = start + (16*first_frame + 14.5)*per

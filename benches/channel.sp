@@ -7,11 +7,12 @@ channel: EMG tone from the electrode model through LNA, driver and SAR ADC, 20 c
 
 * STIMULUS
 * 20 conversions at 8 kS/s hold exactly one period of the tone. A SAR transient costs by clock
-* cycles, so the judged record is kept to that one period.
+* cycles, so the judged record is kept to that one period, and the run ends one cycle after the
+* last judged frame, whose code is registered in its cycle 14.
 .param tone_v=1.5m tone_hz=400 offset_v=0.3 body_v=0.9
 .param fclk=128k edge=5n per={1/fclk} frame={16*per}
 .param skip=2 count=20
-.tran 20n {(skip + count + 1)*frame + per} 0 1u
+.tran 20n {(skip + count)*frame + per} 0 1u
 
 * PARAMETERS FOR THE CONTROL SECTION
 * Control-section vectors cannot see .param values, so each one is carried as a node voltage.

@@ -3,9 +3,12 @@ lna common-mode rejection at 50 Hz through the driver, both modes
 .include cells/lna.spice
 .include cells/adc_driver.spice
 
-* The pseudo-resistors sit near 1e-15 S, so gmin must be far below that. Newton steps on those
-* nodes jitter by millivolts at this gmin, so vntol is relaxed to let the operating point close.
-.option gmin=1e-20 vntol=1e-2
+* At 50 Hz each input node sees C1, some 6 nS, so gmin at 1e-12 S across the pseudo-resistor
+* stacks hardly moves the rejection: against 1e-20 S it read 0 to 0.7 dB lower at the four
+* corners and in the mismatch run, and every corner solves at once. At 1e-20 S the operating
+* points closed only by true gmin stepping, four times as long at tt. vntol is relaxed to let the
+* operating point close.
+.option gmin=1e-12 vntol=1e-2
 
 * SUPPLIES
 Vdd vdd 0 {vdd}
@@ -41,24 +44,10 @@ set num_threads=1
 save adc_ecg adc_emg vlna_ecg vlna_emg xlna_ecg.amp_p xlna_emg.amp_p
 
 * OPERATING POINT
-* Below about 1e-16 S (the stacks at 0 C) Newton cannot close at this gmin, and ngspice then
-* falls back to a slow transient operating point that leaves the inputs far from VLNA. Cold runs
-* therefore start at the default gmin, and the check below retries there whenever the inputs
-* miss VLNA. The default adds the same conductance at both input nodes.
-set gmin_used = 1e-20
-if $temp < 20
-  set gmin_used = 1e-12
-  option gmin=1e-12
-end
 op
 if abs(v(xlna_ecg.amp_p) - v(vlna_ecg)) > 0.02 or abs(v(xlna_emg.amp_p) - v(vlna_emg)) > 0.02
-  set gmin_used = 1e-12
-  option gmin=1e-12
-  op
-  if abs(v(xlna_ecg.amp_p) - v(vlna_ecg)) > 0.02 or abs(v(xlna_emg.amp_p) - v(vlna_emg)) > 0.02
-    echo "operating point failed"
-    quit 1
-  end
+  echo "operating point failed"
+  quit 1
 end
 
 * DIFFERENTIAL PATH
@@ -88,7 +77,6 @@ if gain_ecg > 30 and gain_emg > 30 and cm_ecg > -200 and cm_emg > -200 and cmrr 
   echo "cmrr_db = $&cmrr"
   echo "diff_gain_ecg_db = $&gain_ecg"
   echo "diff_gain_emg_db = $&gain_emg"
-  echo "* operating point solved at gmin $gmin_used"
 else
   echo "gain or common-mode response out of range"
 end

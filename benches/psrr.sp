@@ -3,9 +3,11 @@ supply rejection of LNA and driver at 100 Hz, both modes
 .include cells/lna.spice
 .include cells/adc_driver.spice
 
-* The pseudo-resistors sit near 1e-15 S, so gmin must be far below that. Newton steps on those
-* nodes jitter by millivolts at this gmin, so vntol is relaxed to let the operating point close.
-.option gmin=1e-20 vntol=1e-2
+* At 100 Hz the input nodes see C2 as some 8 Gohm, so gmin at 1e-12 S across a stack changes the
+* rejection by under 0.1 dB, and every corner solves at that gmin. At 1e-20 S, as the band decks
+* need, these operating points closed only by true gmin stepping, two minutes at tt. vntol is
+* relaxed to let the operating point close.
+.option gmin=1e-12 vntol=1e-2
 
 * SUPPLIES
 Vdd vdd 0 dc {vdd} ac 0
@@ -38,24 +40,10 @@ set num_threads=1
 save adc_ecg adc_emg vdd vlna_ecg vlna_emg xlna_ecg.amp_p xlna_emg.amp_p
 
 * OPERATING POINT
-* Below about 1e-16 S (the stacks at 0 C) Newton cannot close at this gmin, and ngspice then
-* falls back to a slow transient operating point that leaves the inputs far from VLNA. Cold runs
-* therefore start at the default gmin, and the check below retries there whenever the inputs
-* miss VLNA. The default only adds conductance across the stacks, so f_L is then an upper bound.
-set gmin_used = 1e-20
-if $temp < 20
-  set gmin_used = 1e-12
-  option gmin=1e-12
-end
 op
 if abs(v(xlna_ecg.amp_p) - v(vlna_ecg)) > 0.02 or abs(v(xlna_emg.amp_p) - v(vlna_emg)) > 0.02
-  set gmin_used = 1e-12
-  option gmin=1e-12
-  op
-  if abs(v(xlna_ecg.amp_p) - v(vlna_ecg)) > 0.02 or abs(v(xlna_emg.amp_p) - v(vlna_emg)) > 0.02
-    echo "operating point failed"
-    quit 1
-  end
+  echo "operating point failed"
+  quit 1
 end
 
 * SIGNAL PATH
@@ -77,7 +65,6 @@ if gain_ecg > 30 and gain_emg > 30
   echo "psrr_db = $&psrr_emg"
   echo "psrr_ecg_db = $&psrr_ecg"
   echo "psrr_emg_db = $&psrr_emg"
-  echo "* operating point solved at gmin $gmin_used"
 end
 quit 0
 .endc

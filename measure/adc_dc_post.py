@@ -25,30 +25,46 @@ def figures(rows, vref):
     return results
 
 
+def large_steps(rows, clk):
+    """Each step of LARGE_STEP_V or more in the order the levels were applied at one rate.
+
+    The rows of a rate are written in the order of the sequence, and the level before the first
+    is the last of the same sequence, which the other rate (or the operating point) ends on.
+    """
+    levels = [vin for rate, vin, _ in rows if rate == clk]
+    before = levels[-1:] + levels[:-1]
+    return {(b, v) for b, v in zip(before, levels) if abs(v - b) >= LARGE_STEP_V}
+
+
 def first_error(rows, first_rows):
     """Worst code difference between the first conversion after a large step and the settled one."""
     settled = {(clk, vin): code for clk, vin, code in rows}
     clocks = {clk for clk, _, _, _ in first_rows}
     if len(clocks) != 1:
         raise MeasureError(f"first conversions at {len(clocks)} clock rates, one expected")
-    if len(first_rows) != LEVELS:
-        raise MeasureError(f"{len(first_rows)} first conversions, {LEVELS} expected")
+    clk = clocks.pop()
+    steps = large_steps(rows, clk)
+    if not steps:
+        raise MeasureError(f"no step of {LARGE_STEP_V:g} V or more at {clk:g} Hz")
+    found = {(before, vin) for _, before, vin, _ in first_rows}
+    missing = sorted(steps - found)
+    if missing:
+        before, vin = missing[0]
+        raise MeasureError(f"no first conversion after the step from {before:g} V to {vin:g} V")
     worst = None
-    for clk, before, vin, code in first_rows:
+    for _, before, vin, code in first_rows:
         if abs(vin - before) < LARGE_STEP_V:
             continue
         if (clk, vin) not in settled:
             raise MeasureError(f"no settled code at {vin:g} V, {clk:g} Hz")
         error = abs(code - settled[(clk, vin)])
         worst = error if worst is None else max(worst, error)
-    if worst is None:
-        raise MeasureError(f"no step of {LARGE_STEP_V:g} V or more")
     return float(worst)
 
 
 def main(folder, vref):
     rows = read_table(Path(folder) / "adc_dc.txt", 3, min_rows=LEVELS)
-    first_rows = read_table(Path(folder) / "adc_first.txt", 4, min_rows=LEVELS)
+    first_rows = read_table(Path(folder) / "adc_first.txt", 4)
     results = figures(rows, vref)
     for clk, result in results.items():
         print_figure("inl_lsb", result["inl_lsb"])

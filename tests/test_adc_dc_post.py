@@ -36,46 +36,70 @@ def test_no_rows_fail():
 SEQUENCE = [0.15, 1.05, 0.21, 0.99, 0.27, 0.93, 0.33, 0.87, 0.39, 0.81, 0.45, 0.75, 0.51, 0.69, 0.57, 0.63]
 
 
-def first_rows(errors=None, clk=128000):
+def first_rows(errors=None, clk=128000, every_step=False):
+    """First conversions as the deck writes them: after each step of 0.5 V or more, or every step."""
     errors = errors or {}
     settled = dict((vin, code) for _, vin, code in rows(clk))
+    applied = [float(min(LEVELS, key=lambda value: abs(value - vin))) for vin in SEQUENCE]
     table = []
-    before = SEQUENCE[-1]
-    for vin in SEQUENCE:
-        level = float(min(LEVELS, key=lambda value: abs(value - vin)))
-        table.append([clk, before, level, settled[level] + errors.get(vin, 0)])
+    before = applied[-1]
+    for vin, level in zip(SEQUENCE, applied):
+        if every_step or abs(level - before) >= adc_dc_post.LARGE_STEP_V:
+            table.append([clk, before, level, settled[level] + errors.get(vin, 0)])
         before = level
     return table
 
 
+def sequence_rows(clk):
+    """Settled rows in the order the deck applies the levels."""
+    settled = dict((vin, code) for _, vin, code in rows(clk))
+    applied = [float(min(LEVELS, key=lambda value: abs(value - vin))) for vin in SEQUENCE]
+    return [[clk, level, settled[level]] for level in applied]
+
+
+def test_large_steps_are_those_of_the_sequence():
+    steps = adc_dc_post.large_steps(sequence_rows(128000), 128000)
+    assert len(steps) == 7
+    assert len(first_rows()) == 7
+
+
 def test_first_error_known_answer():
     table = first_rows({1.05: -3})
-    assert adc_dc_post.first_error(rows(128000), table) == pytest.approx(3)
+    assert adc_dc_post.first_error(sequence_rows(128000), table) == pytest.approx(3)
 
 
 def test_first_error_takes_the_worst_in_either_order():
-    assert adc_dc_post.first_error(rows(128000), first_rows({1.05: 2, 0.21: -1})) == pytest.approx(2)
-    assert adc_dc_post.first_error(rows(128000), first_rows({1.05: 1, 0.21: -2})) == pytest.approx(2)
+    assert adc_dc_post.first_error(sequence_rows(128000), first_rows({1.05: 2, 0.21: -1})) == pytest.approx(2)
+    assert adc_dc_post.first_error(sequence_rows(128000), first_rows({1.05: 1, 0.21: -2})) == pytest.approx(2)
 
 
 def test_first_error_ignores_small_steps():
     # 0.63 follows 0.57, a step of 60 mV
-    assert adc_dc_post.first_error(rows(128000), first_rows({0.63: 5})) == pytest.approx(0)
+    table = first_rows({0.63: 5}, every_step=True)
+    assert adc_dc_post.first_error(sequence_rows(128000), table) == pytest.approx(0)
 
 
 def test_first_error_missing_step_fails():
+    # the last large step is 0.33 V to 0.87 V
+    with pytest.raises(MeasureError, match="0.87"):
+        adc_dc_post.first_error(sequence_rows(128000), first_rows()[:-1])
+
+
+def test_first_error_without_large_steps_fails():
+    small = [row for row in first_rows(every_step=True) if abs(row[2] - row[1]) < 0.5]
     with pytest.raises(MeasureError):
-        adc_dc_post.first_error(rows(128000), first_rows()[:-1])
+        adc_dc_post.first_error(sequence_rows(128000)[8:], small)
 
 
 def test_first_error_without_settled_code_fails():
-    with pytest.raises(MeasureError):
-        adc_dc_post.first_error(rows(128000)[2:], first_rows())
+    table = first_rows() + [[128000, 0.15, 1.11, 500]]
+    with pytest.raises(MeasureError, match="no settled code"):
+        adc_dc_post.first_error(sequence_rows(128000), table)
 
 
 def test_first_error_of_another_rate_fails():
     with pytest.raises(MeasureError):
-        adc_dc_post.first_error(rows(128000), first_rows(clk=16000)[:8] + first_rows()[8:])
+        adc_dc_post.first_error(sequence_rows(128000), first_rows(clk=16000)[:3] + first_rows()[3:])
 
 
 def test_first_error_garbled_file_fails(tmp_path):

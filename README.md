@@ -119,7 +119,9 @@ SETTLE is active high and comes from the host, which asserts it for 1 ms after p
 electrode contact and after a MODE change. It closes a T of switches across each pseudo-resistor
 stack and runs the OTA with the ECG bias and load. When it falls, the bias returns to MODE at
 once and the switches open about 1.7 ms later (1.4 ms at ff_hot, 2.0 ms at ss_cold), on an
-edge of about 0.2 ms so that the loop takes up their charge.
+edge of about 0.2 ms so that the loop takes up their charge. The devices that hold each tee at
+VLNA, and C_L's park switches, follow on settle_hold, an inverter that trips only once the
+series switches are off, so no tee joins OUT to VLNA during the release.
 
 The comparator compares the top plate TOP with TOP_REF, a copy of the top plate and its switch
 sampled from VCM on the same edge, so VCM's value at the end of sampling cancels. Its input pair is
@@ -152,7 +154,7 @@ whole run ends in SIGNOFF OPEN.
 Two commands do all the set-up they need:
 
 ```
-make tone     # the channel tone at typical (about 15 minutes): amplitude, gain and SNDR
+make tone     # the channel tone at typical (about 8 minutes): amplitude, gain and SNDR
 make test     # unit tests of the measurement code
 ```
 
@@ -173,15 +175,15 @@ resistors and capacitors high at ss and low at ff. VREF is 1.2 V at every corner
 | bench | what it does |
 |---|---|
 | lna_ac | both modes through the electrode model (51 kohm and 47 nF, 300 mV offset) into the driver; gain at 20 Hz, f_H, f_L, OUT's DC level, and on the extracted LNA the coupling from OUT to the inverting input |
-| lna_cmrr | 50 Hz on both electrodes (51 kohm and 47 nF each, 300 mV offset on INP) against the differential gain of the same chain, at the driver output in both modes; on the extracted LNA each input node's capacitance to VSS and to the opposite input |
+| lna_cmrr | 50 Hz on both electrodes (51 kohm and 47 nF each, 300 mV offset on INP) against the differential gain of the same chain, at the driver output in both modes, from an operating point at gmin 1e-12 S, which reads 0 to 0.7 dB below 1e-20 S; on the extracted LNA each input node's capacitance to VSS and to the opposite input |
 | lna_noise | ECG, .noise integrated from 0.7 to 250 Hz with shares of pair, sinks, mirror and pseudo-resistors, plus the junction noise of the pseudo-resistors and of the inner settle switches, calculated from their conductance |
-| lna_stb | loop phase margin of each mode into the driver and C_L (Tian probe), and with SETTLE high; the margin in the window after release is printed with no row |
+| lna_stb | loop phase margin of each mode into the driver and C_L (Tian probe), and with SETTLE high, from operating points at gmin 1e-12 S, where the margins are those at 1e-20 S within 0.02 deg |
 | lna_settle | 300 mV electrode step with a 1 ms SETTLE pulse in both modes: time until OUT is back within 10 mV of its rest level for good, offset 0.1 ms after the switches open, OUT's level at 25 ms, and OUT at 25 ms in EMG without the pulse |
-| psrr | 100 Hz on VDD to the driver output, over the LNA gain, both modes |
+| psrr | 100 Hz on VDD to the driver output, over the LNA gain, both modes, from an operating point at gmin 1e-12 S, within 0.05 dB of 1e-20 S |
 | driver_stb | unity-gain phase margin into the sampling array and into the hold capacitor |
 | ref_startup | reference current settling after VDD rises from 0 V, fast and slow ramps |
-| adc_dc | sixteen levels at the driver input in alternating order at 16 kHz and 128 kHz CLK; endpoint-fit deviation, offset, gain error, driver offset, and the first conversion after each step of 0.5 V or more at 128 kHz against the settled code of the same level |
-| channel | 1.5 mV tone at 200 Hz from the electrode model in EMG, 40 conversions (one tone period at 8 kS/s) after two settling frames, sine fit of the codes, power |
+| adc_dc | sixteen levels at the driver input in alternating order at 16 kHz and 128 kHz CLK; endpoint-fit deviation, offset, gain error, driver offset, and the first conversion after each step of 0.5 V or more at 128 kHz against the settled code of the same level; smaller steps change during a conversion and the next frame is judged, 656 clock cycles in all |
+| channel | 1.5 mV tone at 400 Hz from the electrode model in EMG, 20 conversions (one tone period at 8 kS/s) after two settling frames, sine fit of the codes, power |
 | comparator_noise | the comparator's input-referred noise, an estimate from .noise at its integrating operating point referred over the integration time, which a transient of the same deck measures |
 | model | block runs at the corner and sample (LNA .ac and .noise in EMG, driver .dc, comparator offset and noise estimate, each DAC capacitor's share of the top plate), then the model in Icarus: SNDR of a -1 dBFS 99.6 Hz tone at the driver input (4096 codes at 8 kS/s) with the budget's lines, and the gain of the channel bench's electrode tone |
 | logic | command, no corners: the self-checking testbench of sar_ctrl around the model's converter at both clock rates, and the reset test that counts X and Z at every output |
