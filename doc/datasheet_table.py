@@ -11,6 +11,7 @@ SOURCE = {
     "lna_noise": "extracted LNA",
     "lna_stb": "extracted LNA",
     "lna_settle": "extracted LNA",
+    "lna_cmrr": "extracted LNA, schematic driver",
     "psrr": "extracted LNA, schematic driver",
     "channel": "extracted LNA, schematic ADC",
     "driver_stb": "schematic",

@@ -52,7 +52,8 @@ says so.
      - C_L gets its own array behind grounded dummies, and OUT never runs beside the input nets.
      - The extracted lna_ac prints the coupling from OUT to amp_n less the plate overlap that
        every C1 and C2 unit carries alike, judged by the row lna_out_coupling (at most 1.5 fF,
-       0.31 fF on the extracted LNA in build/lead/ac). Every LNA row runs on the extracted netlist.
+       0.33 fF on the extracted LNA in the clean-clone CI of 85f6336). Every LNA row runs on the
+       extracted netlist.
    * - DR5
      - The noise budget left out the NMOS sinks' flicker noise.
      - high
@@ -95,7 +96,7 @@ says so.
        switches' junction noise beside the stacks'. The schematic meets both settle rows. The bench
        starts from power-up with a power-up pulse on SETTLE, not from ngspice's fallback operating
        point. On the extracted LNA both rows are met at every corner, with at most 1.22 ms and
-       1.19 mV at ff_hot (build/runs/settle_a2, doc/failures/lna-settle-extracted.rst).
+       0.95 mV at ff_hot (clean-clone CI of 85f6336, doc/failures/lna-settle-extracted.rst).
    * - DR9
      - The VCM tap cannot absorb the array's sampling charge. A MOS divider with 0.2 V per
        segment has a subthreshold current that collapses at ss_cold, so the tap is megohms and
@@ -178,8 +179,7 @@ says so.
        OTA's pair and sinks drawn as few wide fingers (226 extracted transistors in place of
        404), the clean-clone CI of 60a3f01 on two cores took 106.6 minutes, inside the 120 a
        2-core machine has, and 207 CPU-minutes (184 on eight cores for a8a7fa2), so the 180
-       budget is still not met and stands in signoff/pending (ci_cpu_budget,
-       doc/failures/channel-bench-run-time.rst).
+       budget was not met. The budget is now 160 CPU-minutes (DR22).
    * - DR17
      - A single settle switch across the inverting stack puts one drain junction across C2,
        eight times the stack's conductance, so f_L reaches about 1.7 Hz at ff_hot.
@@ -194,8 +194,8 @@ says so.
      - high
      - While SETTLE is high the OTA runs with the ECG bias and the 22 pF load, and the switches
        are lvt devices with their pole well above the crossing.
-     - settle_stability in lna_stb at every corner, both modes (77.4 deg worst, ff_hot, with the
-       loop crossing 16 to 27 kHz, extracted LNA, build/lead/settle6).
+     - settle_stability in lna_stb at every corner, both modes (77.7 deg worst, ff_hot, extracted
+       LNA, clean-clone CI of 85f6336).
    * - DR19
      - The SNDR budget gave 0.25 LSB rms to static error while 1.5 LSB of endpoint deviation
        was allowed, which leaves the total at 53.9 dB against 54.
@@ -222,7 +222,7 @@ says so.
        at which the series devices are off at every corner. The charges left are sized against
        0.9 fC at ff_hot (0.02 fC from settle_hold, under 0.1 fC from settle_switch_b).
      - settle_time and settle_release_offset at every corner on the extracted LNA
-       (at most 1.22 ms and 0.95 mV, build/runs/merged_lna), and lna_settle at the five crossings
+       (at most 1.22 ms and 0.95 mV, clean-clone CI of 85f6336), and lna_settle at the five crossings
        (doc/crossings.rst). doc/failures/lna-settle-extracted.rst keeps both attempts.
    * - DR22
      - CI took 85.3 minutes on two cores in one clean-clone run and 106.6 in another, so the
@@ -232,11 +232,19 @@ says so.
      - Each share is cycles times cost times runs. The channel judges 20 conversions of a 400 Hz
        tone (368 cycles a corner in place of 688), with the model's channel tone moved alike.
        lna_stb solves its operating points at gmin 1e-12 S, where its margins are within 0.02 deg
-       of those at 1e-20 S and no gmin stepping is needed (32 s at tt in place of 7.8 minutes).
-       adc_dc keeps its coverage. The budget is 160 CPU-minutes on eight cores and 100 minutes
-       on two.
+       of those at 1e-20 S and no gmin stepping is needed (32 s at tt in place of 7.8 minutes);
+       psrr and lna_cmrr do the same, within 0.05 dB and 0 to 0.7 dB lower. adc_dc keeps its
+       levels, rates, corners, samples and first conversions, but at 128 kHz only the seven
+       steps of 0.5 V or more get a kicked frame before the judged one (656 cycles a run in
+       place of 800). The budget is 160 CPU-minutes on eight cores and 100 minutes on two.
      - The README records the wall and CPU time of the clean-clone CI on eight cores and on
-       two, with each bench's share.
+       two, with each bench's share. The clean-clone CI of 85f6336 took 49.9 minutes and 340
+       CPU-minutes on eight cores, and 95.1 minutes and 184 CPU-minutes on two (taskset -c 0,1),
+       with the same values. The two-core time is met. The eight-core CPU-minutes are not,
+       because a SAR cycle on this machine cost 1.45 s in adc_dc and 3.9 s in the channel with
+       eight runs sharing it (0.74 and 1.9 s with two), against 0.6 and 1.8 s in the CI of
+       202b48b (185 CPU-minutes); that figure stands in signoff/pending (ci_cpu_budget,
+       doc/failures/channel-bench-run-time.rst).
    * - DR23
      - Bit lines on met2 under the array pass beneath the met4 top-plate straps in the gaps
        between plates, which puts 0.7 to 1.5 LSB on the carry of bit 5.
@@ -253,8 +261,9 @@ says so.
        of the settle row lies between its own tee and the other input. The nodes now carry
        60.73 and 60.77 fF to VSS and 31.05 and 31.13 fF to the opposite input.
      - lna_cmrr (at least 80 dB at every corner) and lna_cmrr_mismatch (eight samples at tt) on
-       the extracted LNA, 86.8 to 88.2 dB over the corners (build/runs/merged_lna). lna_cmrr prints the four node capacitances beside the figure
-       (doc/failures/lna-common-mode.rst).
+       the extracted LNA, 86.1 to 88.2 dB over the corners and 85.5 to 88.2 dB over the samples
+       (clean-clone CI of 85f6336, operating points at gmin 1e-12 S). lna_cmrr prints the four
+       node capacitances beside the figure (doc/failures/lna-common-mode.rst).
    * - DR25
      - The power table assumed a 1 Mohm divider and a 1 uA driver tail, and could not place
        1 uW from VREF.
@@ -262,5 +271,6 @@ says so.
      - The table is taken from the netlists: the divider is 0.6 Mohm (2 uA from VREF) and the
        driver's tail 1.5 uA. Neither is cut for power, since VCM's source impedance and the
        array's settling after a 0.9 V step depend on them.
-     - power_emg at tt, with the VDD, VREF and controller shares printed; the README's power
-       table and doc/datasheet_rows.md give the EMG power at every corner from the clean-clone CI.
+     - power_emg at tt, with the VDD, VREF and controller shares printed (11.71 uW: 8.76 from
+       VDD, 2.45 from VREF, 0.50 for the controller, clean-clone CI of 85f6336); the README's
+       power table and doc/datasheet_rows.md give the EMG power at every corner from that run.

@@ -90,7 +90,7 @@ Other attempts
 Two cores
 ---------
 
-The clean-clone CI of 60a3f01 ran on two cores of this machine (taskset -c 0,1, so signoff ran
+The clean-clone CI of 60a3f01 ran on two cores of the machine of that day (taskset -c 0,1, so signoff ran
 two jobs at a time), as a 2-core CI machine would: 106.6 minutes of wall time, inside the 120
 such a machine has, and 207 CPU-minutes, still over the 180 budget. From the run folders' file
 times: adc_dc 98 CPU-minutes (8.2 minutes a run, as on eight busy cores), the channel 56 (14
@@ -101,3 +101,68 @@ by true gmin stepping, 30 s a corner becoming 200 to 500 s everywhere but ss_col
 gmin 1e-12. That and fewer simulated frames in adc_dc at 128 kHz, where every level now holds
 two, are what is left to try. The clean-clone CI of a8a7fa2, which changes only documents, took
 27.9 minutes and 184 CPU-minutes on all eight cores, with the same figures.
+
+Within 160 CPU-minutes
+----------------------
+
+With the converter still to be drawn, the budget became 160 CPU-minutes on eight cores and 100
+minutes on two. The clean-clone CI of 202b48b took 185 CPU-minutes on eight cores: adc_dc 96.8,
+the channel 43.2, lna_cmrr 10.4, the model 8.5, lna_settle 5.4, psrr 3.8, lna_ac 5.2, the flow
+1.9 and lna_stb 1.3. A SAR transient costs by clock cycles, and an operating point at gmin
+1e-20 S costs by its gmin stepping, so each cut below takes cycles or stepping away and leaves
+every row at the same corners, samples, levels and clock rates.
+
+- lna_stb solves its operating points at gmin 1e-12 S, where the margins are those at 1e-20 S
+  within 0.02 deg and no gmin stepping is needed: 32 s at tt in place of 7.8 minutes.
+- The channel judges 20 conversions of a 400 Hz tone, one period at 8 kS/s, and the model's
+  channel tone moved with it, since model_gain is compared with channel_gain. The run ends one
+  cycle after the last judged frame, whose code is registered in its cycle 14: 353 cycles a
+  corner in place of 688. At tt the clean-clone CI of 85f6336 read 39.72 dB, 50.03 dB and
+  11.71 uW, against 39.72 dB, 50.04 dB and 11.71 uW in a run with one more frame after the last
+  judged one.
+- psrr solves at gmin 1e-12 S: at 100 Hz the input nodes see C2 as some 8 Gohm, and the four
+  corners read within 0.05 dB of 1e-20 S.
+- lna_cmrr solves at gmin 1e-12 S. At 50 Hz each input node sees C1, some 6 nS. Run at both
+  gmins over the four corners and the eight-sample mismatch run (signoff sim of lna_cmrr on the
+  extracted LNA of 85f6336, run folders not kept), 1e-12 S read 87.50, 88.16, 87.58 and 86.09 dB
+  at tt, ss_cold, ss_hot and ff_hot and 85.55 to 88.16 dB over the samples, against 87.61,
+  88.16, 88.12 and 86.76 dB and 85.63 to 88.24 dB at 1e-20 S: 0 to 0.7 dB lower, never higher
+  in the worse mode. The run at tt took 41 s in place of 187 s.
+- adc_dc at 128 kHz gave every level two frames, one that takes the step's kick and one that is
+  judged. Only the seven steps of 0.5 V or more need the kicked frame, whose conversion is the
+  first conversion after the step. The smaller steps now change at cycle 5 of a conversion, as
+  at 16 kHz, and the next frame is judged: 24 frames at 128 kHz in place of 33, 656 cycles a run
+  in place of 800. The post script now asks for a first conversion after each step of 0.5 V or
+  more in the order the levels are applied, where it asked for sixteen. In the clean-clone CI of
+  85f6336 every ADC row read as in the CI of 202b48b: 0.6 LSB at tt and 1.0 LSB worst at both
+  rates, 0.53 to 1.13 LSB over the mismatch samples, first conversion error 0 LSB at tt and 1 LSB
+  worst, offset -5 LSB and gain error -19.6 LSB at tt.
+
+The machine these runs shared
+-----------------------------
+
+On the machine of this work, which runs these decks some two times slower than the one the budget
+was first measured on, the new adc_dc took 602 s of CPU alone at tt (0.92 s
+a cycle), 952 s with four other runs beside it (1.45 s a cycle), and about 2.7 s a cycle with
+six others, where the CI of 07ba09c had measured about 0.5 s a cycle with eight runs sharing the
+cores and the converter's locked limits count about seven CPU-minutes for one run of 800 cycles.
+The channel at tt took 1414 s for 353 cycles (4.0 s a cycle) with up to seven runs beside it. A
+fixed integer loop in Python took 5.2 s alone and 5.4 to 8.1 s as one of eight copies, so a run's
+CPU time here grows with the number of runs sharing the machine. adc_dc's time-out is 60
+minutes, since at 2.7 s a cycle a run takes about 30.
+
+The clean-clone CI of 85f6336 on eight cores of this machine took 49.9 minutes of wall time and
+340 CPU-minutes: adc_dc 190 (950 s a run, 1.45 s a cycle), the channel 92 (1377 s a corner, 3.9
+s a cycle), the model 17, lna_settle 9, the faults 7, lna_cmrr 6 (29 s a run, 52 s in the CI of
+202b48b on the faster machine), lna_ac 4, lna_stb 3, the flow 3, signoff/lna.toml 3 and psrr 2.
+At the per-cycle costs of the CI of 202b48b (0.6 and 1.8 s), adc_dc's 7872 cycles and the
+channel's 1412 would come to about 79 and 42 CPU-minutes, an estimate, not a run. The budget is
+not met on this machine and stays in signoff/pending.
+
+The clean-clone CI of the same commit on two cores of this machine (taskset -c 0,1, two runs at
+a time) took 95.1 minutes of wall time and 184 CPU-minutes, with every value the same: adc_dc
+96.5 (483 s a run, 0.74 s a cycle), the channel 44.8 (672 s a corner, 1.9 s a cycle), the faults
+11.7, the model 11.0, lna_settle 8.5, lna_cmrr 3.3, signoff/lna.toml 3.0, the flow 2.6, lna_ac
+2.4, lna_stb 2.0 and psrr 1.0. Each run took about half the CPU time it took with eight runs
+sharing the machine, so the two-core time of 100 minutes is met here while the eight-core budget
+of 160 CPU-minutes is not: eight runs at a time finished in 49.9 minutes where two took 95.1.

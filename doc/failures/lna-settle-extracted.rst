@@ -176,3 +176,5 @@ The common-mode redraw (doc/failures/lna-common-mode.rst) then moved the tee and
 the settle row. On the layout with both changes, lna_settle settles within 0.23 ms (ECG) and
 1.22 ms (EMG) at every corner, with release offsets of at most 0.95 mV (ECG, ff_hot) and OUT
 at most 5.5 mV from rest at the end of the run (build/runs/merged_lna).
+The clean-clone CI of 85f6336 read the same: settle_time at most 1.22 ms and
+settle_release_offset at most 0.95 mV at ff_hot, both met at every corner.

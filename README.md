@@ -20,45 +20,47 @@ diode-connected pfet_01v8 with their wells tied to their own nodes.
 
 ## Results
 
-The figures come from the clean-clone CI run of commit 60a3f01 on 2026-12-25 (`.ci/run`, which
-runs `signoff run signoff/lna.toml` and `signoff run signoff/hopewell.toml`). The LNA is simulated
-from its drawn core, extracted with capacitance only, and the other blocks from their schematics.
-The worst corner is the one nearest the limit. Rows still open are in signoff/pending, and the
-channel stays SIGNOFF OPEN while they stand. doc/datasheet.md and doc/datasheet_rows.md give the
-minimum, typical and maximum of every row from the same run.
+The figures come from the clean-clone CI run of commit 85f6336 on 2026-12-25 on eight cores
+(`.ci/run` with an empty HOME, which runs `signoff run signoff/lna.toml` and `signoff run
+signoff/hopewell.toml`; both ended in SIGNOFF PASS). The LNA is simulated from its drawn core,
+extracted with capacitance only, and the other blocks from their schematics. The worst corner is
+the one nearest the limit. Rows still open are in signoff/pending. doc/datasheet.md and
+doc/datasheet_rows.md give the minimum, typical and maximum of every row from the same run.
 
 | row | limit | tt | worst (corner) | source |
 |---|---|---|---|---|
 | gain_ecg | 39.5 to 40.5 dB | 39.94 dB | 39.94 dB (ss_cold) | extracted LNA |
-| gain_emg | 39.5 to 40.5 dB | 39.95 dB | 39.95 dB (tt) | extracted LNA |
+| gain_emg | 39.5 to 40.5 dB | 39.96 dB | 39.96 dB (tt) | extracted LNA |
 | band_high_ecg | at least 250 Hz | 397 Hz | 317 Hz (ss_cold) | extracted LNA |
-| band_high_emg | at least 2000 Hz | 2926 Hz | 2316 Hz (ss_cold) | extracted LNA |
+| band_high_emg | at least 2000 Hz | 2925 Hz | 2315 Hz (ss_cold) | extracted LNA |
 | band_low_ecg | at most 0.7 Hz | 0.0015 Hz | 0.172 Hz (ff_hot) | extracted LNA |
 | band_low_emg | at most 0.7 Hz | 0.0015 Hz | 0.172 Hz (ff_hot) | extracted LNA |
 | noise_ecg (stretch 4) | at most 6 uVrms | 2.92 uVrms | 3.45 uVrms (ff_hot) | extracted LNA, junction shares calculated |
-| supply_rejection (stretch 60) | at least 46 dB | 77.8 dB | 77.2 dB (ss_cold) | extracted LNA, driver schematic |
+| supply_rejection (stretch 60) | at least 46 dB | 78.6 dB | 77.8 dB (ss_cold) | extracted LNA, driver schematic |
+| lna_cmrr (own) | at least 80 dB | 87.5 dB | 86.1 dB (ff_hot) | extracted LNA, driver schematic |
+| lna_cmrr_mismatch (own), 8 samples at tt | at least 80 dB | 85.5 to 88.2 dB | | extracted LNA, driver schematic |
 | lna_stability | at least 60 deg | 89.85 deg | 89.80 deg (ff_hot) | extracted LNA |
-| settle_stability (own) | at least 60 deg | 79.0 deg | 77.8 deg (ff_hot) | extracted LNA |
-| settle_time (own) | at most 5 ms | 1.21 ms | not settled at ff_hot (24.5 ms, the run length) | extracted LNA, pending |
-| settle_release_offset (own) | at most 5 mV | 1.93 mV | 6.89 mV (ff_hot, ECG) | extracted LNA, pending |
-| lna_out_coupling (own) | at most 1.5 fF | 0.31 fF | 0.31 fF | extracted LNA |
-| lna_gain_emg (signoff/lna.toml) | 39.5 to 40.5 dB | 39.95 dB | 39.95 dB (tt) | extracted LNA |
-| adc_linearity, 16 kHz and 128 kHz | at most 2 LSB | 0.6 LSB | 1.0 LSB (ss_hot) | schematic |
-| adc_linearity_margin (own) | at most 1.5 LSB | 0.6 LSB | 1.0 LSB (ss_hot) | schematic |
+| settle_stability (own) | at least 60 deg | 79.0 deg | 77.7 deg (ff_hot) | extracted LNA |
+| settle_time (own) | at most 5 ms | 1.21 ms | 1.22 ms (ff_hot) | extracted LNA |
+| settle_release_offset (own) | at most 5 mV | 0.77 mV | 0.95 mV (ff_hot) | extracted LNA |
+| lna_out_coupling (own) | at most 1.5 fF | 0.33 fF | 0.33 fF | extracted LNA |
+| lna_gain_emg (signoff/lna.toml) | 39.5 to 40.5 dB | 39.96 dB | 39.96 dB (tt) | extracted LNA |
+| adc_linearity, 16 kHz and 128 kHz | at most 2 LSB | 0.6 LSB | 1.0 LSB (ss_hot, ff_hot) | schematic |
+| adc_linearity_margin (own) | at most 1.5 LSB | 0.6 LSB | 1.0 LSB (ss_hot, ff_hot) | schematic |
 | adc_linearity_emg, 128 kHz (own) | at most 1.5 LSB | 0.6 LSB | 1.0 LSB (ff_hot) | schematic |
-| adc_linearity_mismatch, 8 samples at tt | at most 2 LSB | 0.6 to 1.13 LSB | | schematic |
-| adc_first_conversion (own) | at most 1 LSB | 0 LSB | 1 LSB (ss_cold) | schematic |
+| adc_linearity_mismatch, 8 samples at tt | at most 2 LSB | 0.53 to 1.13 LSB | | schematic |
+| adc_first_conversion (own) | at most 1 LSB | 0 LSB | 1 LSB (ss_cold, ss_hot) | schematic |
 | adc_offset | reported | -5 LSB | -8.5 LSB (ff_hot) | schematic |
-| adc_gain_error | reported | -19.6 LSB | -19.6 LSB | schematic |
+| adc_gain_error | reported | -19.6 LSB | -19.6 LSB (tt) | schematic |
 | comparator_noise (own) | at most 0.3 mV | 0.136 mV | 0.219 mV (ff_hot) | schematic, estimate from .noise |
 | driver_stability | at least 60 deg | 75.7 deg | 74.1 deg (ff_hot) | schematic |
 | reference_startup | at most 500 us | 204 us | 206 us (ss_cold) | schematic |
-| channel_gain | 39.5 to 40.5 dB | 39.79 dB | tt only | extracted LNA, other blocks schematic |
-| channel_tone | at least 40 dB | 51.6 dB | 51.0 dB (ss_cold) | extracted LNA, other blocks schematic |
-| power_emg | at most 18 uW | 11.71 uW | tt only | extracted LNA, other blocks schematic, controller share estimated |
+| channel_gain | 39.5 to 40.5 dB | 39.72 dB | tt only | extracted LNA, other blocks schematic |
+| channel_tone | at least 40 dB | 50.0 dB | 50.0 dB (tt) | extracted LNA, other blocks schematic |
+| power_emg | at most 18 uW | 11.71 uW | tt only | extracted LNA, other blocks schematic, controller from OpenSTA |
 | sndr_model, 4 samples at 4 corners | at least 54 dB | 58.9 dB (nominal) | 57.6 dB (ff_hot, sample 1) | model |
-| model_static (own), 4 samples at 4 corners | at most 0.25 LSB rms | 0.13 LSB rms (nominal) | 0.18 LSB rms | model |
-| model_gain | 39.5 to 40.5 dB | 39.78 dB | tt only | model |
+| model_static (own), 4 samples at 4 corners | at most 0.25 LSB rms | 0.13 LSB rms (nominal) | 0.18 LSB rms (ff_hot, sample 1) | model |
+| model_gain | 39.5 to 40.5 dB | 39.72 dB | tt only | model |
 | model_gain_error_db (goal) | at most 0.5 dB | 0.005 dB | tt only | model against channel_gain |
 | logic_bench, logic_reset | 0 | 0 failures in 3669 checks, 0 unknown outputs | | model and RTL in Icarus |
 | flow_violations | 0 | 0 | | routed sar_ctrl |
@@ -68,34 +70,56 @@ At tt the model's SNDR budget reads 0.29 LSB rms of quantisation, 0.13 of static
 comparator noise (the estimate) and 0.03 of kT/C, 0.36 LSB rms in all, so quantisation and
 comparator noise set it.
 
-signoff/lna.toml passes DRC in both decks and LVS on the drawn core (0.292 mm2, 226 transistors), and the planted
-missing C2 unit fails LVS as it must. The power at tt is 8.76 uW from VDD, 2.45 uW from VREF and 0.50 uW for the controller, the last
-from OpenSTA with the tt library on the routed netlist with its SPEF and the activity of the same
-run. The
-channel tone reads 146.3 mV at the driver input for a 1.5 mV electrode tone.
+signoff/lna.toml passes DRC in both decks and LVS on the drawn core (0.298 mm2, 228 transistors),
+and the planted missing C2 unit fails LVS as it must. The channel tone reads 145.2 mV at the
+driver input for a 1.5 mV electrode tone.
+
+### Power, EMG
+
+The channel bench prints the VDD and VREF power of the transistors, averaged over its 20 judged
+conversions, and the controller's from OpenSTA with the tt library on the routed netlist with its
+SPEF and the activity of the same run. The middle column gives the largest fixed currents, read
+from the netlists.
+
+| share | fixed current in the netlists | tt, clean-clone CI of 85f6336 |
+|---|---|---|
+| VDD: LNA, driver, reference core, comparator and DAC drivers | driver 1.6 uA (1.5 uA tail and its 0.1 uA mirror leg), 2.9 uW at 1.8 V | 8.76 uW |
+| VREF: divider and the array's switching | divider 0.6 Mohm, 2 uA, 2.4 uW at 1.2 V | 2.45 uW |
+| sar_ctrl | none; OpenSTA on the routed netlist | 0.50 uW |
+| total | | 11.71 uW (limit 18 uW, judged at tt) |
+
+The same run reads 8.93 uW at ss_cold, 11.67 uW at ss_hot and 18.97 uW at ff_hot (2.0 V, 70 C),
+where the controller alone takes 3.33 uW and VDD 12.94 uW; only tt is judged, and
+doc/datasheet_rows.md gives each corner's shares. The driver's tail settles the array after a
+0.9 V step at ss_cold, and the divider's 0.6 Mohm keeps VCM's source near 0.18 Mohm there, so
+neither is cut for power without its row.
 
 f_L moves by under 1 percent when gmin is lowered a further decade (doc/gmin_sweep.txt from
 `make gmin`, on the schematic LNA). At 0 C the LNA decks cannot solve their operating point at
 that gmin, so the ss_cold runs use 1e-12 S, which only adds conductance across the stacks. The
 ss_cold f_L of 0.079 Hz is therefore an upper bound (doc/failures/lna-operating-point-gmin.rst).
 
-On the extracted LNA the ECG chain does not settle within 10 mV at ff_hot after a 300 mV
-electrode step, and its release offset there is 6.89 mV. lna_settle starts from power-up with a
-power-up pulse on SETTLE, since ngspice's fallback operating point at gmin 1e-20 could leave the
-inputs 150 mV from VLNA. The schematic meets both rows. The
-attempts and what is left are in doc/failures/lna-settle-extracted.rst, and the crossings in
-doc/crossings.rst show the same drift.
+### CI time
 
-The clean-clone CI of commit 60a3f01 ran on two cores of this machine (`taskset -c 0,1`, so
-signoff ran two jobs at a time) in 106.6 minutes of wall time and 207 CPU-minutes (user and
-system), against a budget of 180 CPU-minutes for a 2-core machine that has 120 minutes. The wall
-time fits; the CPU budget is not met and stands in signoff/pending. From the run folders' file
-times, adc_dc took 98 CPU-minutes for its twelve runs, the channel bench 56 for its four corners
-(about 14 minutes a corner, against 27 on eight busy cores before the OTA's wide devices were
-drawn as few fingers), lna_stb 18, the model 9, lna_settle 6 and psrr 4. The clean-clone CI of
-a8a7fa2, which changes only documents and gave the same figures, took 27.9 minutes and 184
-CPU-minutes on all eight cores. The CIs of d293c1a and ce562fa took 218 and 233 CPU-minutes and 33
-and 32 minutes on eight cores (doc/failures/channel-bench-run-time.rst).
+The clean-clone CI of 85f6336 took 49.9 minutes of wall time and 340 CPU-minutes (user and
+system) on the eight cores of this machine, against a budget of 160. From the run folders' file
+times: adc_dc 190 CPU-minutes for its twelve runs of 656 cycles (950 s a run), the channel 92 for
+its four corners of 353 cycles (1377 s a corner), the model 17, lna_settle 9, the faults 7,
+lna_cmrr 6, lna_ac 4, lna_stb 3, the flow 3, signoff/lna.toml 3 and psrr 2. adc_dc now runs
+656 cycles a run in place of 800 and the channel 353 a corner in place of 688, and lna_stb,
+lna_cmrr and psrr no longer step gmin. But this machine ran a SAR cycle in 1.45 s in adc_dc and
+3.9 s in the channel with eight runs sharing it, where the clean-clone CI of 202b48b measured 0.6
+and 1.8 s on the machine of that day (185 CPU-minutes in all), so the budget is not met here and
+stands in signoff/pending.
+The clean-clone CI of the same commit on two cores of this machine (`taskset -c 0,1` around
+`.ci/run`, so signoff ran two jobs at a time) took 95.1 minutes of wall time, inside the 100 of
+the budget and the 120 a 2-core machine has, and 184 CPU-minutes, with every value the same as
+on eight cores: adc_dc 96.5 CPU-minutes (483 s a run, 0.74 s a cycle), the channel 44.8 (672 s a
+corner, 1.9 s a cycle), the faults 11.7, the model 11.0, lna_settle 8.5, lna_cmrr 3.3,
+signoff/lna.toml 3.0, the flow 2.6, lna_ac 2.4, lna_stb 2.0 and psrr 1.0. With two runs at a time
+each run took about half the CPU time it took with eight, so on this machine the two-core time is
+met and the eight-core CPU-minutes are not.
+The attempts are in doc/failures/channel-bench-run-time.rst.
 
 ## Blocks
 
@@ -148,13 +172,15 @@ sizing/tables/ from sizing/gmid_sweep.sp through sizing/gmid_table.py).
 The project needs `signoff`, the sign-off command installed on the design machines, together with
 ngspice 45 with d_cosim, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts in
 $FLOW_HOME, OpenSTA, Magic, Netgen, KLayout and the sky130A kit under $PDK_ROOT.
-Only a run whose last line is SIGNOFF PASS is signed off. While rows stand in signoff/pending a
-whole run ends in SIGNOFF OPEN.
+Only a run whose last line is SIGNOFF PASS is signed off. A run in which only rows listed in
+signoff/pending fail ends in SIGNOFF OPEN. The list's present entries (the CI budget, and the
+converter's drawn row and cells, whose configuration signoff/adc.toml comes with its layout) are
+not checks of signoff/hopewell.toml or signoff/lna.toml, so both end in SIGNOFF PASS.
 
 Two commands do all the set-up they need:
 
 ```
-make tone     # the channel tone at typical (about 8 minutes): amplitude, gain and SNDR
+make tone     # the channel tone at typical (24 minutes with other runs beside it): amplitude, gain and SNDR
 make test     # unit tests of the measurement code
 ```
 
@@ -191,7 +217,7 @@ resistors and capacitors high at ss and low at ff. VREF is 1.2 V at every corner
 | lna_gmin | f_L at gmin 1e-20 and 1e-21 S (run by `make gmin`, holds no row) |
 
 The sine fit, endpoint fit, spectrum and power sum are in measure/, with tests in tests/. The
-channel's power is the transistors' VDD and VREF power averaged over the 40 judged conversions,
+channel's power is the transistors' VDD and VREF power averaged over the 20 judged conversions,
 plus the controller's power from OpenSTA on the routed netlist with its SPEF (`make flow`, which
 .ci/run runs before sign-off) with the activity that the co-simulated controller dumped in the
 same run. The controller's share is an estimate and is printed on its own.
