@@ -109,8 +109,9 @@ lna_cmrr 6, lna_ac 4, lna_stb 3, the flow 3, signoff/lna.toml 3 and psrr 2. adc_
 656 cycles a run in place of 800 and the channel 353 a corner in place of 688, and lna_stb,
 lna_cmrr and psrr no longer step gmin. But this machine ran a SAR cycle in 1.45 s in adc_dc and
 3.9 s in the channel with eight runs sharing it, where the clean-clone CI of 202b48b measured 0.6
-and 1.8 s on the machine of that day (185 CPU-minutes in all), so the budget is not met here and
-stands in signoff/pending.
+and 1.8 s on the machine of that day (185 CPU-minutes in all), so the eight-core budget is not
+met here and stands in signoff/pending.
+
 The clean-clone CI of the same commit on two cores of this machine (`taskset -c 0,1` around
 `.ci/run`, so signoff ran two jobs at a time) took 95.1 minutes of wall time, inside the 100 of
 the budget and the 120 a 2-core machine has, and 184 CPU-minutes, with every value the same as
@@ -118,8 +119,7 @@ on eight cores: adc_dc 96.5 CPU-minutes (483 s a run, 0.74 s a cycle), the chann
 corner, 1.9 s a cycle), the faults 11.7, the model 11.0, lna_settle 8.5, lna_cmrr 3.3,
 signoff/lna.toml 3.0, the flow 2.6, lna_ac 2.4, lna_stb 2.0 and psrr 1.0. With two runs at a time
 each run took about half the CPU time it took with eight, so on this machine the two-core time is
-met and the eight-core CPU-minutes are not.
-The attempts are in doc/failures/channel-bench-run-time.rst.
+met and the eight-core CPU-minutes are not. The attempts are in doc/failures/channel-bench-run-time.rst.
 
 ## Blocks
 
