@@ -144,6 +144,13 @@ while rate < 2
   let start = base[rate]
   let clk_hz = fclk[rate]
   let previous = levels[15]
+  if rate = 0
+    let frame_of = ecg_frame
+    let cycle_of = ecg_cycle
+  else
+    let frame_of = emg_frame
+    let cycle_of = emg_cycle
+  end
 
   * VCM AT EVERY SAMPLE_TOP FALL
   let frame = 0
@@ -165,19 +172,10 @@ while rate < 2
   let level = 0
   while level < 16
     let vin_v = levels[level]
-    if rate = 0
-      let change_frame = ecg_frame[level]
-      let change_cycle = ecg_cycle[level]
-    else
-      let change_frame = emg_frame[level]
-      let change_cycle = emg_cycle[level]
-    end
+    let change_frame = frame_of[level]
+    let change_cycle = cycle_of[level]
     if level < 15
-      if rate = 0
-        let t_next = start + (16*ecg_frame[level + 1] + ecg_cycle[level + 1])*per + level_delay
-      else
-        let t_next = start + (16*emg_frame[level + 1] + emg_cycle[level + 1])*per + level_delay
-      end
+      let t_next = start + (16*frame_of[level + 1] + cycle_of[level + 1])*per + level_delay
     else
       let t_next = start + (16*(frames[rate] - 1) + change_cycle)*per + level_delay
     end

@@ -36,25 +36,24 @@ def test_no_rows_fail():
 SEQUENCE = [0.15, 1.05, 0.21, 0.99, 0.27, 0.93, 0.33, 0.87, 0.39, 0.81, 0.45, 0.75, 0.51, 0.69, 0.57, 0.63]
 
 
-def first_rows(errors=None, clk=128000, every_step=False):
-    """First conversions as the deck writes them: after each step of 0.5 V or more, or every step."""
-    errors = errors or {}
-    settled = dict((vin, code) for _, vin, code in rows(clk))
-    applied = [float(min(LEVELS, key=lambda value: abs(value - vin))) for vin in SEQUENCE]
-    table = []
-    before = applied[-1]
-    for vin, level in zip(SEQUENCE, applied):
-        if every_step or abs(level - before) >= adc_dc_post.LARGE_STEP_V:
-            table.append([clk, before, level, settled[level] + errors.get(vin, 0)])
-        before = level
-    return table
-
-
 def sequence_rows(clk):
     """Settled rows in the order the deck applies the levels."""
     settled = dict((vin, code) for _, vin, code in rows(clk))
     applied = [float(min(LEVELS, key=lambda value: abs(value - vin))) for vin in SEQUENCE]
     return [[clk, level, settled[level]] for level in applied]
+
+
+def first_rows(errors=None, clk=128000, every_step=False):
+    """First conversions as the deck writes them: after each step of 0.5 V or more, or every step."""
+    errors = errors or {}
+    applied = sequence_rows(clk)
+    table = []
+    before = applied[-1][1]
+    for vin, (_, level, code) in zip(SEQUENCE, applied):
+        if every_step or abs(level - before) >= adc_dc_post.LARGE_STEP_V:
+            table.append([clk, before, level, code + errors.get(vin, 0)])
+        before = level
+    return table
 
 
 def test_large_steps_are_those_of_the_sequence():
