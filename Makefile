@@ -43,20 +43,24 @@ $(FLOW_RESULTS)/6_final.spef: flow/run.sh flow/config.mk flow/sar_ctrl.sdc rtl/s
 	test -s $@ && test -s $(FLOW_RESULTS)/6_final.v
 
 # LAYOUT
-# The drawn LNA core, from the Magic script; signoff runs DRC, LVS and extraction on the GDS.
+# The drawn LNA core, cdac and comparator, each from its Magic script; signoff runs DRC, LVS and
+# extraction on the GDS.
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
+DRAWN := lna cdac comparator
 
-layout: build/layout/lna.gds
+layout: $(DRAWN:%=build/layout/%.gds)
 
-build/layout/lna.gds: layout/lna.tcl
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	mkdir -p $(@D)
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lna.tcl < /dev/null > build/layout/magic.log 2>&1 || (tail -20 build/layout/magic.log; exit 1)
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1 || (tail -20 build/layout/$*.log; exit 1)
 	test -s $@
 
-# The drawn core as a PNG for the README, from the GDS the build makes.
-plots: build/layout/lna.gds
-	$(PYTHON_EXE) layout/plot_lna.py build/layout/lna.gds doc/lna_layout.png
+# The drawn cells as PNGs for the README, from the GDS the build makes.
+plots: layout
+	$(PYTHON_EXE) layout/plot.py build/layout/lna.gds doc/lna_layout.png
+	$(PYTHON_EXE) layout/plot.py build/layout/cdac.gds doc/cdac_layout.png
+	$(PYTHON_EXE) layout/plot.py build/layout/comparator.gds doc/comparator_layout.png
 
 # MEASUREMENT CODE
 test:
@@ -64,6 +68,8 @@ test:
 
 # SIGN-OFF
 signoff: rtl layout flow
+	signoff run signoff/lna.toml
+	signoff run signoff/adc.toml
 	signoff run $(CONFIG)
 
 pending:

@@ -1,6 +1,8 @@
 model parameters of the cdac: each capacitor's share of the top plate at this corner and sample
 * With TOP floating, a small signal on a bottom plate appears on TOP as that capacitor's share
-* of everything on TOP. The comparator loads TOP and TOP_REF as in the channel.
+* of everything on TOP. The comparator loads TOP and TOP_REF as in the channel. Shares are read
+* from v(top) - v(top_ref), since the comparator sees the difference, so coupling into the held
+* reference plate counts against a bit's weight.
 
 * SUPPLIES AND INPUT
 Vdd vdd 0 {vdd}
@@ -34,7 +36,7 @@ Xunit unit 0 sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4
 
 .control
 set num_threads=1
-save top vdd i(vunit)
+save top top_ref vdd i(vunit)
 op
 let vdd_v = v(vdd)
 set vdd_v = "$&vdd_v"
@@ -44,7 +46,7 @@ set vdd_v = "$&vdd_v"
 alter @vsample_in[dc] = $vdd_v
 alter @vin[acmag] = 1
 ac lin 1 1k 1k
-let sampled = real(v(top))
+let sampled = real(v(top) - v(top_ref))
 let unit_f = imag(-i(vunit))/(2*pi*1e3)
 set sampled = "$&sampled"
 set unit_f = "$&unit_f"
@@ -55,13 +57,13 @@ alter @vsample_in[dc] = 0
 * The high range plate sits at VREF with every bit low; each bit in turn adds its own share.
 alter @vref[acmag] = 1
 ac lin 1 1k 1k
-let range_high = real(v(top))
+let range_high = real(v(top) - v(top_ref))
 set range_high = "$&range_high"
 set bit = 9
 foreach source @vb9[dc] @vb8[dc] @vb7[dc] @vb6[dc] @vb5[dc] @vb4[dc] @vb3[dc] @vb2[dc] @vb1[dc] @vb0[dc]
   alter $source = $vdd_v
   ac lin 1 1k 1k
-  let share = real(v(top)) - $range_high
+  let share = real(v(top) - v(top_ref)) - $range_high
   echo "parameter share_b$bit = $&share"
   alter $source = 0
   let next = $bit - 1

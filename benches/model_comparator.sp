@@ -58,8 +58,10 @@ while $step <= 16
 end
 
 let trip = ($low + $high)/2
+let offset_mv = abs(trip)*1e3
 if abs(trip) < 0.03
   echo "parameter trip_v = $&trip"
+  echo "offset_mv = $&offset_mv"
 end
 quit 0
 .endc

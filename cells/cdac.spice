@@ -142,19 +142,4 @@ XS0 VDD VSS VREF IN BOT0 CONV CONV_B SAMP SAMP_B B0 cdac_switch
 XSHI VDD VSS VREF IN BOTHI CONV CONV_B SAMP SAMP_B VDD cdac_switch
 XSLO VDD VSS VREF IN BOTLO CONV CONV_B SAMP SAMP_B VSS cdac_switch
 
-* WIRING
-CTOP TOP VSS 150f      $ wire estimate, top plate routing
-CTOP_REF TOP_REF VSS 150f   $ wire estimate, routed beside TOP
-CB9 BOT9 VSS 60f       $ wire estimate
-CB8 BOT8 VSS 30f       $ wire estimate
-CB7 BOT7 VSS 15f       $ wire estimate
-CB6 BOT6 VSS 8f        $ wire estimate
-CB5 BOT5 VSS 5f        $ wire estimate
-CB4 BOT4 VSS 3f        $ wire estimate
-CB3 BOT3 VSS 2f        $ wire estimate
-CB2 BOT2 VSS 2f        $ wire estimate
-CB1 BOT1 VSS 2f        $ wire estimate
-CB0 BOT0 VSS 2f        $ wire estimate
-CBHI BOTHI VSS 12f     $ wire estimate
-CBLO BOTLO VSS 12f     $ wire estimate
 .ends cdac

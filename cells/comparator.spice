@@ -46,9 +46,4 @@ XMRP2 OUTN OUTP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 
 XMRN1 OUTN RSTB RMID VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ minimum
 XMRN2 RMID OUTP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ minimum
 
-* WIRING
-CDRP DRP VSS 1f    $ wire estimate
-CDRN DRN VSS 1f    $ wire estimate
-CLATP LATP VSS 1f  $ wire estimate
-CLATN LATN VSS 1f  $ wire estimate
 .ends comparator

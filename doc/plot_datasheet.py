@@ -91,7 +91,7 @@ def main(spec, out, run):
     spec, out = Path(spec), Path(out)
     lna_gain(spec, out, f"extracted LNA, {run}")
     lna_noise(spec, out, f"extracted LNA, ECG, {run}")
-    adc_deviation(spec, out, f"schematic ADC, {run}")
+    adc_deviation(spec, out, f"extracted cdac and comparator, {run}")
     model_spectrum(spec, out, f"model at tt, -1 dBFS 99.6 Hz, {run}")
 
 

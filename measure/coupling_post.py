@@ -65,20 +65,20 @@ def coupling(lines, out="OUT", node="amp_n", source="INN"):
             "coupling_out_inn_ff": abs(total - overlap) * 1e15}
 
 
-def extracted_lna(folder, what):
-    """The extracted lna subcircuit from the run's cells.spice, or None where lna is a schematic."""
+def extracted(folder, cell, what):
+    """The extracted subcircuit of cell from the run's cells.spice, or None where it is a schematic."""
     path = Path(folder) / "cells.spice"
     if not path.is_file():
         raise MeasureError(f"{path} is missing")
     text = path.read_text()
-    if "extracted by Magic" not in text:
-        print(f"* {what} not measured: lna is simulated from its schematic")
+    if f"* {cell}, extracted by Magic" not in text:
+        print(f"* {what} not measured: {cell} is simulated from its schematic")
         return None
-    return subcircuit(text, "lna")
+    return subcircuit(text, cell)
 
 
 def main(folder):
-    lines = extracted_lna(folder, "coupling")
+    lines = extracted(folder, "lna", "coupling")
     if lines is None:
         return
     for name, value in coupling(lines).items():

@@ -3,7 +3,7 @@
 import os
 import sys
 
-from .coupling_post import extracted_lna, value_of
+from .coupling_post import extracted, value_of
 from .figures import MeasureError, print_figure
 
 PAIRS = {
@@ -33,7 +33,7 @@ def input_caps(lines):
 
 
 def main(folder):
-    lines = extracted_lna(folder, "input node capacitances")
+    lines = extracted(folder, "lna", "input node capacitances")
     if lines is None:
         return
     for name, value in input_caps(lines).items():

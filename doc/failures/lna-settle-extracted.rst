@@ -1,7 +1,7 @@
 ECG drift after release on the extracted LNA
 =============================================
 
-On the schematic lna_settle meets both rows at every corner (build/lead/settle_sch, tt and
+On the schematic lna_settle meets both rows at every corner (build/runs/settle_sch, tt and
 ss_cold: OUT's level at 25 ms 5.3 to 6.1 mV from rest, release offset 0.1 to 0.6 mV). On the
 first extracted LNA the EMG chain still settled within 1.2 ms, but in ECG OUT left the 10 mV band
 a few milliseconds after the switches opened and ended 16 to 20 mV from rest, so settle_time was
@@ -30,13 +30,13 @@ below), so they are not exactly comparable with the last two.
 =======================================================  ===========================  ==================
 design                                                   tt, ss_cold, ss_hot, ff_hot  run
 =======================================================  ===========================  ==================
-1. switch gate tracks placed farthest from the inputs    9.4, 17.5, 12.1, 16.3 mV     build/lead/settle2
-2. as 1, inner switches 0.6 um wide in place of 1.5 um   16.5 mV at ss_hot, 10.2 at   build/lead/settle3
+1. switch gate tracks placed farthest from the inputs    9.4, 17.5, 12.1, 16.3 mV     build/runs/settle2
+2. as 1, inner switches 0.6 um wide in place of 1.5 um   16.5 mV at ss_hot, 10.2 at   build/runs/settle3
                                                          ff_hot
-3. as 1, release delay current halved (2 nA)             18.6, 16.1, 17.6, 9.6 mV     build/lead/settle5
-as 1, transient at the default vntol                     19.7, 17.3, 18.5, 16.3 mV    build/lead/settle6
-4. as 1, switches turned off by a 4 nA ramp into 0.9 pF  9.9, 5.8, 7.4, 13.7 mV       build/lead/settle7
-5. as 4 with 1.8 pF, delay of seven units (about 3 nA)   9.1, 4.6, 6.3, 13.0 mV       build/lead/settle8
+3. as 1, release delay current halved (2 nA)             18.6, 16.1, 17.6, 9.6 mV     build/runs/settle5
+as 1, transient at the default vntol                     19.7, 17.3, 18.5, 16.3 mV    build/runs/settle6
+4. as 1, switches turned off by a 4 nA ramp into 0.9 pF  9.9, 5.8, 7.4, 13.7 mV       build/runs/settle7
+5. as 4 with 1.8 pF, delay of seven units (about 3 nA)   9.1, 4.6, 6.3, 13.0 mV       build/runs/settle8
 =======================================================  ===========================  ==================
 
 The first attempt moved the switch gate tracks so that settle_switch_b couples equally to both
@@ -53,11 +53,11 @@ now draws 4 nA from the bias mirror into the gates plus two 5/20 um NMOS gates, 
 cross their threshold over about 0.2 ms while the loop takes up their charge. The release
 offset, then still read 0.1 ms after the inverter tripped and so partly within the ramp, fell to
 0.3 to 1.3 mV at every corner. lna_settle now reads it 0.1 ms after settle_switch_b is within
-10 percent of VDD, which gives 3.0 mV at tt for the kept design (build/lead/settle9). The fifth attempt doubled that capacitance and
+10 percent of VDD, which gives 3.0 mV at tt for the kept design (build/runs/settle9). The fifth attempt doubled that capacitance and
 made the release delay seven units long (switches open 1.7 ms after SETTLE falls at tt, 1.4 ms
 at ff_hot, 2.0 ms at ss_cold), which is the design kept.
 
-A waveform dump of the kept design at ff_hot (build/lead/dbg2) shows what is left in ECG. While
+A waveform dump of the kept design at ff_hot (build/runs/dbg2) shows what is left in ECG. While
 the switches turn off, the ramp lifts VLNA by 1 mV, and OUT leaves amp_n by 5 mV. The ECG loop
 (about 400 Hz) then takes some 2 ms to bring the OTA's input difference back to its 90 uV offset,
 which moves OUT another 3 mV, and the electrode's remaining 44 uV moves it 4.4 mV more. OUT ends

@@ -27,12 +27,10 @@ def main(gds, png, window=None, width=1400):
         props.dither_pattern = 0 if layer in (64, 75) else 1
         view.insert_layer(view.end_layers(), props)
     view.max_hier()
-    if window:
-        view.zoom_box(db.DBox(*window))
-    else:
-        view.zoom_fit()
-    bbox = view.box()
+    bbox = db.DBox(*window) if window else view.active_cellview().layout().top_cell().dbbox().enlarged(2, 2)
     height = int(width * bbox.height() / bbox.width())
+    view.resize(width, height)
+    view.zoom_box(bbox)
     view.save_image(png, width, height)
 
 

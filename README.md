@@ -123,15 +123,15 @@ met and the eight-core CPU-minutes are not. The attempts are in doc/failures/cha
 
 ## Blocks
 
-| cell | file | ports |
-|---|---|---|
-| bias_ref | cells/bias_ref.spice | VDD VSS VREF VCM VLNA IB_LNA IB_DRV |
-| lna | cells/lna.spice (lna_ota.spice, lna_pseudores.spice) | VDD VSS INP INN OUT VLNA IB MODE SETTLE |
-| adc_driver | cells/adc_driver.spice | VDD VSS IN OUT IB |
-| cdac | cells/cdac.spice | VDD VSS VREF VCM IN TOP TOP_REF SAMPLE_TOP SAMPLE_IN B9 .. B0 |
-| comparator | cells/comparator.spice | VDD VSS INP INN CLK OUTP OUTN |
-| sar_ctrl | rtl/sar_ctrl.sv | CLK RST_N COMP SAMPLE_TOP SAMPLE_IN B[9:0] D[9:0] VALID |
-| hopewell_channel | cells/hopewell_channel.spice | the blocks wired together, for the channel bench (VDD VSS VREF INP INN MODE SETTLE CLK ...) |
+| cell | file | layout | ports |
+|---|---|---|---|
+| bias_ref | cells/bias_ref.spice | | VDD VSS VREF VCM VLNA IB_LNA IB_DRV |
+| lna | cells/lna.spice (lna_ota.spice, lna_pseudores.spice) | layout/lna.tcl | VDD VSS INP INN OUT VLNA IB MODE SETTLE |
+| adc_driver | cells/adc_driver.spice | | VDD VSS IN OUT IB |
+| cdac | cells/cdac.spice | layout/cdac.tcl | VDD VSS VREF VCM IN TOP TOP_REF SAMPLE_TOP SAMPLE_IN B9 .. B0 |
+| comparator | cells/comparator.spice | layout/comparator.tcl | VDD VSS INP INN CLK OUTP OUTN |
+| sar_ctrl | rtl/sar_ctrl.sv | flow/ (OpenROAD) | CLK RST_N COMP SAMPLE_TOP SAMPLE_IN B[9:0] D[9:0] VALID |
+| hopewell_channel | cells/hopewell_channel.spice | | the blocks wired together, for the channel bench (VDD VSS VREF INP INN MODE SETTLE CLK ...) |
 
 MODE is 0 for ECG and 1 for EMG. The ADC's transfer is D VREF = 1.2 VIN - 0.1 VREF, so its full
 scale is 0.1 to 1.1 V at the driver input with code 512 at VCM = 0.6 V. The controller runs a
@@ -159,10 +159,31 @@ The C1 and C2 array's east half is the mirror image of its west half with the tw
 swapped, so the two input nodes carry the same parasitics (failure note "Common-mode rejection
 of the extracted LNA"), and lna_cmrr holds them to it.
 `make layout` writes build/layout/lna.gds, and `make plots` draws doc/lna_layout.png from it with
-layout/plot_lna.py. signoff/lna.toml runs DRC, LVS and the capacitance extraction, and every LNA
+layout/plot.py. signoff/lna.toml runs DRC, LVS and the capacitance extraction, and every LNA
 row of signoff/hopewell.toml runs on the extracted netlist.
 
 ![LNA core](doc/lna_layout.png)
+
+The converter core is drawn by layout/cdac.tcl and layout/comparator.tcl in the same manner,
+with the primitives both share with layout/lna.tcl in layout/draw.tcl. The cdac holds two arrays
+of 30 by 41 units of 1.4 um, each inside a ring of grounded dummies: the signal array on TOP
+(1228 units, two positions left empty) and its mirror image, the reference array on TOP_REF.
+Bits 9 to 4 and both range capacitors are placed as point images through the array's centre, so
+each group's centroid is the centre, and bits 3 to 0 and the dummy sit beside it. Each bit line
+runs on metal 1 under a grounded metal 2 strip and rises into its own plates only, so it sees TOP
+in proportion to its weight; a grounded metal 4 line between each unit's bottom-plate stub and
+the next column's top strap keeps the east column like the others (failure note "Carry error of
+bit 9 from the array's east edge"). The twelve bottom-plate switches stand in one row under the
+bit buses, with the phase logic at its east end, and the top switch and its copy side by side
+on the axis between the arrays. The comparator's input pair is a common-centroid quad with
+dummies, and its capacitors, latch and inputs are mirrored about the pair's axis.
+signoff/adc.toml runs DRC and LVS on both cells and judges the specification's linearity row on
+their extracted netlists at tt, and every converter row of signoff/hopewell.toml runs on the
+same extracted netlists.
+
+![cdac](doc/cdac_layout.png)
+
+![comparator](doc/comparator_layout.png)
 
 Sizes come from gm/ID tables swept from the kit's models (`make gmid`, which writes
 sizing/tables/ from sizing/gmid_sweep.sp through sizing/gmid_table.py).
@@ -185,7 +206,7 @@ make test     # unit tests of the measurement code
 ```
 
 Other targets: `make signoff` (the whole sign-off, as CI runs it), `make sim-BENCH CORNER=...`
-(one bench at one corner), `make layout` and `make plots` (the drawn LNA core and its picture),
+(one bench at one corner), `make layout` and `make plots` (the drawn cells and their pictures),
 `make flow` (sar_ctrl through the stock OpenROAD flow into build/flow), `make logic` (the logic
 bench), `make datasheet-plots RUN="..."` (the datasheet's curves from build/signoff),
 `make crossings` (the short benches at the crossing corners, outside CI, doc/crossings.rst),
@@ -211,6 +232,8 @@ resistors and capacitors high at ss and low at ff. VREF is 1.2 V at every corner
 | adc_dc | sixteen levels at the driver input in alternating order at 16 kHz and 128 kHz CLK; endpoint-fit deviation, offset, gain error, driver offset, and the first conversion after each step of 0.5 V or more at 128 kHz against the settled code of the same level; smaller steps change during a conversion and the next frame is judged, 656 clock cycles in all |
 | channel | 1.5 mV tone at 400 Hz from the electrode model in EMG, 20 conversions (one tone period at 8 kS/s) after two settling frames, sine fit of the codes, power |
 | comparator_noise | the comparator's input-referred noise, an estimate from .noise at its integrating operating point referred over the integration time, which a transient of the same deck measures |
+| model_cdac | each plate's share of v(top) - v(top_ref) (.ac), the carry errors of bits 9 to 5 in LSB, and each bit line's extracted coupling to TOP and TOP_REF |
+| model_comparator | the comparator's trip point by successive approximation over single decisions; without mismatch, on the extracted cell, the offset that the layout leaves |
 | model | block runs at the corner and sample (LNA .ac and .noise in EMG, driver .dc, comparator offset and noise estimate, each DAC capacitor's share of the top plate), then the model in Icarus: SNDR of a -1 dBFS 99.6 Hz tone at the driver input (4096 codes at 8 kS/s) with the budget's lines, and the gain of the channel bench's electrode tone |
 | logic | command, no corners: the self-checking testbench of sar_ctrl around the model's converter at both clock rates, and the reset test that counts X and Z at every output |
 | flow | command, no corners: the stock OpenROAD flow on sar_ctrl (sky130_fd_sc_hd), routing, antenna, KLayout and electrical violations, and setup and hold slack at the slow and fast corners with a 5% derate |

@@ -5,8 +5,9 @@ capacitively coupled LNA with a gain of 100, a unity-gain driver buffers its out
 SAR ADC with a bottom-plate-sampled capacitor DAC and a StrongARM comparator, and a
 beta-multiplier reference biases the analog blocks. The conversion logic (sar_ctrl) runs from the
 same supply. MODE selects ECG (0.7 to 250 Hz at 1 kS/s) or EMG (up to 2 kHz at 8 kS/s). The LNA
-core is drawn, and its figures come from the extracted layout; the driver, the ADC and the
-reference are schematics with estimated wire loads.
+core, the capacitor DAC and the comparator are drawn, and their figures come from the extracted
+layouts (capacitance only); the driver and the reference are schematics, and the wires between
+blocks in the channel carry estimated loads.
 
 ## Pins
 
@@ -72,7 +73,7 @@ and added to the integrated figure only).
 ![ADC endpoint deviation](adc_deviation.png)
 
 Endpoint deviation of the sixteen DC levels at 16 kHz and 128 kHz at the four corners
-(schematic ADC).
+(extracted cdac and comparator, schematic driver and reference).
 
 ![Model spectrum](model_spectrum.png)
 
@@ -81,4 +82,14 @@ Spectrum of 4096 codes of the real-number model for a -1 dBFS 99.6 Hz tone at th
 
 ![LNA core](lna_layout.png)
 
-The drawn LNA core (layout/lna.tcl, pictured by layout/plot_lna.py).
+The drawn LNA core (layout/lna.tcl, pictured by layout/plot.py).
+
+![cdac](cdac_layout.png)
+
+The drawn cdac (layout/cdac.tcl): the signal array on the west, its mirror image on TOP_REF on
+the east, the switch row and bit buses under the signal array, and the top switches between the
+arrays.
+
+![comparator](comparator_layout.png)
+
+The drawn comparator (layout/comparator.tcl).
