@@ -191,6 +191,15 @@ proc inverter {x {l 0.15}} {
     return [drains $x $l]
 }
 
+# two minimum pairs, SAMPLE_IN on the west gates and SID on the east
+proc two_input {x} {
+    foreach gate [list $x [expr {$x + 1.5}]] track {mid high} {
+        nmos $gate 0.42 0.15
+        pmos $gate 0.42 0.15
+        via via1 [gates $gate [row_y $track]] [row_y $track]
+    }
+}
+
 proc draw_cdac_phases {} {
     rails 19.4
 
@@ -219,12 +228,7 @@ proc draw_cdac_phases {} {
     strap m2 0.3 $sid [row_y high] 16.55 [row_y high]
 
     # SAMP_B, a NAND of SAMPLE_IN and SID
-    nmos 11.0 0.42 0.15
-    pmos 11.0 0.42 0.15
-    nmos 12.5 0.42 0.15
-    pmos 12.5 0.42 0.15
-    via via1 [gates 11.0 [row_y mid]] [row_y mid]
-    via via1 [gates 12.5 [row_y high]] [row_y high]
+    two_input 11.0
     leg p 11.0 0.15 -1 [row_y VDD]
     leg n 12.5 0.15 1 [row_y VSS]
     leg p 12.5 0.15 1 [row_y VDD]
@@ -237,12 +241,7 @@ proc draw_cdac_phases {} {
     vias [gates 14.0 [row_y SAMP_B]] [row_y SAMP_B] via1
 
     # CONV, a NOR of SAMPLE_IN and SID
-    nmos 15.5 0.42 0.15
-    pmos 15.5 0.42 0.15
-    nmos 17.0 0.42 0.15
-    pmos 17.0 0.42 0.15
-    via via1 [gates 15.5 [row_y mid]] [row_y mid]
-    via via1 [gates 17.0 [row_y high]] [row_y high]
+    two_input 15.5
     leg n 15.5 0.15 -1 [row_y VSS]
     leg p 15.5 0.15 -1 [row_y VDD]
     leg n 17.0 0.15 -1 [row_y VSS]
