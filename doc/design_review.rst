@@ -249,8 +249,14 @@ says so.
      - Bit lines on met2 under the array pass beneath the met4 top-plate straps in the gaps
        between plates, which puts 0.7 to 1.5 LSB on the carry of bit 5.
      - high
-     - Bit lines on met1 under grounded met2 strips, a carry row of the project's own at 0.25 LSB.
-     - Belongs to the drawn converter, which is not drawn yet (signoff/pending).
+     - Bit lines on met1 under grounded met2 strips, each rising only into its own plates, and a
+       grounded met4 line between every unit's bottom-plate stub and the next column's top
+       strap, which the drawn array needed as well (doc/failures/cdac-edge-column-coupling.rst).
+       A carry row of the project's own at 0.25 LSB.
+     - cdac_carry on the extracted cdac at every corner without mismatch (model_cdac, shares of
+       v(top) - v(top_ref)): CARRY_FIGURES. model_cdac prints each line's extracted
+       coupling to TOP (437 to 439 aF a unit on every plate at tt) and to TOP_REF (none).
+       adc_dc, the model's block runs and the channel run on the same extracted netlists.
    * - DR24
      - The extracted LNA rejected a 50 Hz common-mode input by 64 to 67 dB against 94 to 97 dB
        on the schematic, because the two input nodes' parasitics differed (amp_n 37.2 fF to INP

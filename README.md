@@ -194,9 +194,9 @@ The project needs `signoff`, the sign-off command installed on the design machin
 ngspice 45 with d_cosim, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts in
 $FLOW_HOME, OpenSTA, Magic, Netgen, KLayout and the sky130A kit under $PDK_ROOT.
 Only a run whose last line is SIGNOFF PASS is signed off. A run in which only rows listed in
-signoff/pending fail ends in SIGNOFF OPEN. The list's present entries (the CI budget, and the
-converter's drawn row and cells, whose configuration signoff/adc.toml comes with its layout) are
-not checks of signoff/hopewell.toml or signoff/lna.toml, so both end in SIGNOFF PASS.
+signoff/pending fail ends in SIGNOFF OPEN. The list's present entry (the CI budget) is not a
+check of signoff/lna.toml, signoff/adc.toml or signoff/hopewell.toml, so all three end in
+SIGNOFF PASS.
 
 Two commands do all the set-up they need:
 
