@@ -142,6 +142,9 @@ says so.
        most 1 LSB) at every corner. The bottom-plate tracking switches are lvt devices, since the
        minimum standard-threshold ones nearly shut off near 0.85 V at ss_cold
        (doc/failures/adc-tracking-dead-band.rst). vcm_error_lsb is still printed for the record.
+       On the extracted cdac and comparator the row reads 2 LSB at ss_cold (0 to 1 elsewhere,
+       clean-clone CI of 38adcde) and stands in signoff/pending
+       (doc/failures/adc-extracted-ss-cold.rst).
    * - DR13
      - The minimum StrongARM comparator's input noise can approach 1 LSB, and ngspice's
        transient cannot show it.
@@ -205,6 +208,9 @@ says so.
        The model bench prints the budget's lines beside the total (quantisation_lsb_rms,
        static_lsb_rms, comparator_noise_lsb_rms, rest_lsb_rms, total_lsb_rms), and
        model_static holds the static line at 0.25 LSB rms at every corner and sample.
+       On the extracted converter adc_linearity_emg reads 1.53 LSB at ss_cold (1.0 to 1.33
+       elsewhere) and stands in signoff/pending, while model_static reads 0.11 to 0.19 LSB rms
+       (clean-clone CI of 38adcde, doc/failures/adc-extracted-ss-cold.rst).
    * - DR20
      - The settle rows allowed 20 mV after release but asked for 10 mV in 5 ms, so the offset
        limit never bound.
@@ -254,7 +260,8 @@ says so.
        strap, which the drawn array needed as well (doc/failures/cdac-edge-column-coupling.rst).
        A carry row of the project's own at 0.25 LSB.
      - cdac_carry on the extracted cdac at every corner without mismatch (model_cdac, shares of
-       v(top) - v(top_ref)): CARRY_FIGURES. model_cdac prints each line's extracted
+       v(top) - v(top_ref)): 0.019 to 0.028 LSB over the corners, 0.023 at tt (clean-clone CI of
+       38adcde on six cores). model_cdac prints each line's extracted
        coupling to TOP (437 to 439 aF a unit on every plate at tt) and to TOP_REF (none).
        adc_dc, the model's block runs and the channel run on the same extracted netlists.
    * - DR24

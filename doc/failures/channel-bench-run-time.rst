@@ -166,3 +166,23 @@ a time) took 95.1 minutes of wall time and 184 CPU-minutes, with every value the
 2.4, lna_stb 2.0 and psrr 1.0. Each run took about half the CPU time it took with eight runs
 sharing the machine, so the two-core time of 100 minutes is met here while the eight-core budget
 of 160 CPU-minutes is not: eight runs at a time finished in 49.9 minutes where two took 95.1.
+
+The extracted converter
+-----------------------
+
+With the cdac and the comparator drawn, every SAR run simulates their extracted netlists, and
+each cycle costs more. Short runs of the adc_dc deck from the same folder, with the cdac
+netlist swapped and other runs sharing the machine (build/runs/cdac_cost), gave for the first
+64 cycles: schematic cdac 97.7 s, extracted cdac 110.9 s, extracted without its 292 shorted
+dummy units 110.8 s, and extracted without its 740 parasitic capacitors 97.8 s. The extracted
+comparator alone is no slower (its trip-point deck took 11.6 s against 14.3 s on the
+schematic). The whole adc_dc run at tt took 975 s of wall time on the extracted cells against
+689 s on the schematics, both started together beside other runs (build/runs/adc_dc_extracted,
+build/runs/adc_dc_schematic). Under that load the same short run of the schematic deck took
+40.8 s once and 50.8 s later, so these ratios carry about 20 percent of noise.
+
+The clean-clone CI of 38adcde ran on six cores (taskset -c 2-7) while a two-core CI of the same
+commit ran on the other two. From the run folders' file times adc_dc took 1601 s a run (950 s in
+the CI of 85f6336), the channel 2253 s a corner (1377 s), the model 74 s a run and the converter's
+own adc_dc in signoff/adc.toml 2025 s. The two-core CI was stopped after 56 minutes, in which its
+first two channel corners had taken about 48 minutes each, so it gave no usable time.

@@ -20,12 +20,16 @@ diode-connected pfet_01v8 with their wells tied to their own nodes.
 
 ## Results
 
-The figures come from the clean-clone CI run of commit 85f6336 on 2026-12-25 on eight cores
-(`.ci/run` with an empty HOME, which runs `signoff run signoff/lna.toml` and `signoff run
-signoff/hopewell.toml`; both ended in SIGNOFF PASS). The LNA is simulated from its drawn core,
-extracted with capacitance only, and the other blocks from their schematics. The worst corner is
-the one nearest the limit. Rows still open are in signoff/pending. doc/datasheet.md and
-doc/datasheet_rows.md give the minimum, typical and maximum of every row from the same run.
+The figures come from the clean-clone CI of commit 38adcde on 2026-12-25, run on six of the
+eight cores of this machine (`taskset -c 2-7` around `.ci/run`, with an empty HOME and ../shared
+beside the clone). It ran `signoff run` on signoff/lna.toml (SIGNOFF PASS), signoff/adc.toml
+(SIGNOFF PASS) and signoff/hopewell.toml, where 33 of 36 rows were met; the three missed rows are
+now listed in signoff/pending. The next commit, fa691de, adds only those pending rows and a
+failure note, and ran through the clean-clone CI whose times are given below. The LNA, the cdac
+and the comparator are simulated from their drawn layouts, extracted with capacitance only; the
+driver and the reference are schematics, and the channel keeps its wire estimates between
+blocks. The worst corner is the one nearest the limit. doc/datasheet.md and
+doc/datasheet_rows.md give the minimum, typical and maximum of every row.
 
 | row | limit | tt | worst (corner) | source |
 |---|---|---|---|---|
@@ -45,34 +49,46 @@ doc/datasheet_rows.md give the minimum, typical and maximum of every row from th
 | settle_release_offset (own) | at most 5 mV | 0.77 mV | 0.95 mV (ff_hot) | extracted LNA |
 | lna_out_coupling (own) | at most 1.5 fF | 0.33 fF | 0.33 fF | extracted LNA |
 | lna_gain_emg (signoff/lna.toml) | 39.5 to 40.5 dB | 39.96 dB | 39.96 dB (tt) | extracted LNA |
-| adc_linearity, 16 kHz and 128 kHz | at most 2 LSB | 0.6 LSB | 1.0 LSB (ss_hot, ff_hot) | schematic |
-| adc_linearity_margin (own) | at most 1.5 LSB | 0.6 LSB | 1.0 LSB (ss_hot, ff_hot) | schematic |
-| adc_linearity_emg, 128 kHz (own) | at most 1.5 LSB | 0.6 LSB | 1.0 LSB (ff_hot) | schematic |
-| adc_linearity_mismatch, 8 samples at tt | at most 2 LSB | 0.53 to 1.13 LSB | | schematic |
-| adc_first_conversion (own) | at most 1 LSB | 0 LSB | 1 LSB (ss_cold, ss_hot) | schematic |
-| adc_offset | reported | -5 LSB | -8.5 LSB (ff_hot) | schematic |
-| adc_gain_error | reported | -19.6 LSB | -19.6 LSB (tt) | schematic |
-| comparator_noise (own) | at most 0.3 mV | 0.136 mV | 0.219 mV (ff_hot) | schematic, estimate from .noise |
+| adc_linearity, 16 kHz and 128 kHz | at most 2 LSB | 1.07 LSB | 1.53 LSB (ss_cold, 128 kHz) | extracted cdac and comparator |
+| adc_linearity_drawn (signoff/adc.toml) | at most 2 LSB | 1.07 LSB | tt only | extracted cdac and comparator |
+| adc_linearity_margin (own) | at most 1.5 LSB | 1.07 LSB | 1.53 LSB (ss_cold), not met, pending | extracted cdac and comparator |
+| adc_linearity_emg, 128 kHz (own) | at most 1.5 LSB | 1.07 LSB | 1.53 LSB (ss_cold), not met, pending | extracted cdac and comparator |
+| adc_linearity_mismatch, 8 samples at tt | at most 2 LSB | 0.67 to 1.07 LSB | | extracted cdac and comparator |
+| adc_first_conversion (own) | at most 1 LSB | 0 LSB | 2 LSB (ss_cold), not met, pending | extracted cdac and comparator |
+| adc_offset | reported | -4 LSB | -5.5 LSB (ff_hot) | extracted cdac and comparator |
+| adc_gain_error | reported | -19.6 LSB | -19.6 LSB (tt, ss_cold) | extracted cdac and comparator |
+| cdac_carry (own) | at most 0.25 LSB | 0.023 LSB | 0.028 LSB (ff_hot) | extracted cdac, no capm fringe rules |
+| comparator_offset_drawn (own) | at most 1 mV | 0.47 mV | 0.92 mV (ff_hot) | extracted comparator |
+| comparator_noise (own) | at most 0.3 mV | 0.128 mV | 0.200 mV (ff_hot) | extracted comparator, estimate from .noise |
 | driver_stability | at least 60 deg | 75.7 deg | 74.1 deg (ff_hot) | schematic |
 | reference_startup | at most 500 us | 204 us | 206 us (ss_cold) | schematic |
-| channel_gain | 39.5 to 40.5 dB | 39.72 dB | tt only | extracted LNA, other blocks schematic |
-| channel_tone | at least 40 dB | 50.0 dB | 50.0 dB (tt) | extracted LNA, other blocks schematic |
-| power_emg | at most 18 uW | 11.71 uW | tt only | extracted LNA, other blocks schematic, controller from OpenSTA |
-| sndr_model, 4 samples at 4 corners | at least 54 dB | 58.9 dB (nominal) | 57.6 dB (ff_hot, sample 1) | model |
-| model_static (own), 4 samples at 4 corners | at most 0.25 LSB rms | 0.13 LSB rms (nominal) | 0.18 LSB rms (ff_hot, sample 1) | model |
-| model_gain | 39.5 to 40.5 dB | 39.72 dB | tt only | model |
-| model_gain_error_db (goal) | at most 0.5 dB | 0.005 dB | tt only | model against channel_gain |
+| channel_gain | 39.5 to 40.5 dB | 39.73 dB | tt only | extracted LNA, cdac and comparator |
+| channel_tone | at least 40 dB | 50.8 dB | 46.1 dB (ss_cold) | extracted LNA, cdac and comparator |
+| power_emg | at most 18 uW | 11.77 uW | tt only | extracted LNA, cdac and comparator, controller from OpenSTA |
+| sndr_model, 4 samples at 4 corners | at least 54 dB | 58.9 to 59.1 dB | 57.7 dB (ff_hot, sample 4) | model |
+| model_static (own), 4 samples at 4 corners | at most 0.25 LSB rms | 0.13 to 0.16 LSB rms | 0.19 LSB rms (ff_hot, sample 3) | model |
+| model_gain | 39.5 to 40.5 dB | 39.73 dB | tt only | model |
+| model_gain_error_db (goal) | at most 0.5 dB | 0.003 dB | tt only | model against channel_gain |
 | logic_bench, logic_reset | 0 | 0 failures in 3669 checks, 0 unknown outputs | | model and RTL in Icarus |
 | flow_violations | 0 | 0 | | routed sar_ctrl |
 | flow_setup_slack, flow_hold_slack | at least 0 ns | 1950 ns, 0.122 ns | slow and fast with 5% derate | routed sar_ctrl |
 
-At tt the model's SNDR budget reads 0.29 LSB rms of quantisation, 0.13 of static error, 0.14 of
-comparator noise (the estimate) and 0.03 of kT/C, 0.36 LSB rms in all, so quantisation and
-comparator noise set it.
+At tt (sample 1) the model's SNDR budget reads 0.29 LSB rms of quantisation, 0.14 of static
+error, 0.14 of comparator noise (the estimate) and 0.03 of kT/C, 0.35 LSB rms in all, so
+quantisation and comparator noise set it. The model's block runs take the cdac's shares and the
+comparator's trip point from the extracted cells.
 
 signoff/lna.toml passes DRC in both decks and LVS on the drawn core (0.298 mm2, 228 transistors),
-and the planted missing C2 unit fails LVS as it must. The channel tone reads 145.2 mV at the
-driver input for a 1.5 mV electrode tone.
+and the planted missing C2 unit fails LVS as it must. signoff/adc.toml passes DRC and LVS on the
+cdac (0.0476 mm2) and the comparator (1005 um2), and the planted unit of bit 9 on the bit 8 line
+fails LVS. The channel tone reads 145.3 mV at the driver input for a 1.5 mV electrode tone.
+
+The drawn converter's layout adds little: the worst carry error is 0.028 LSB, every bit line
+couples to TOP by 437 to 439 aF a unit at tt (the plate overlap, so in proportion to its weight)
+and to TOP_REF by none, and the comparator's offset without mismatch is 0.39 to 0.92 mV over the
+corners, where its schematic gives 0.01 to 0.31 mV (model_comparator). At ss_cold and 128 kHz
+the converter misses its own 1.5 LSB margin by 0.03 LSB and its first conversion by one code
+(failure note "Static error at ss_cold and 128 kHz on the extracted converter").
 
 ### Power, EMG
 
@@ -81,15 +97,15 @@ conversions, and the controller's from OpenSTA with the tt library on the routed
 SPEF and the activity of the same run. The middle column gives the largest fixed currents, read
 from the netlists.
 
-| share | fixed current in the netlists | tt, clean-clone CI of 85f6336 |
+| share | fixed current in the netlists | tt, clean-clone CI of 38adcde |
 |---|---|---|
-| VDD: LNA, driver, reference core, comparator and DAC drivers | driver 1.6 uA (1.5 uA tail and its 0.1 uA mirror leg), 2.9 uW at 1.8 V | 8.76 uW |
-| VREF: divider and the array's switching | divider 0.6 Mohm, 2 uA, 2.4 uW at 1.2 V | 2.45 uW |
+| VDD: LNA, driver, reference core, comparator and DAC drivers | driver 1.6 uA (1.5 uA tail and its 0.1 uA mirror leg), 2.9 uW at 1.8 V | 8.79 uW |
+| VREF: divider and the array's switching | divider 0.6 Mohm, 2 uA, 2.4 uW at 1.2 V | 2.48 uW |
 | sar_ctrl | none; OpenSTA on the routed netlist | 0.50 uW |
-| total | | 11.71 uW (limit 18 uW, judged at tt) |
+| total | | 11.77 uW (limit 18 uW, judged at tt) |
 
-The same run reads 8.93 uW at ss_cold, 11.67 uW at ss_hot and 18.97 uW at ff_hot (2.0 V, 70 C),
-where the controller alone takes 3.33 uW and VDD 12.94 uW; only tt is judged, and
+The same run reads 8.88 uW at ss_cold, 11.71 uW at ss_hot and 19.02 uW at ff_hot (2.0 V, 70 C),
+where the controller alone takes 3.33 uW and VDD 12.97 uW; only tt is judged, and
 doc/datasheet_rows.md gives each corner's shares. The driver's tail settles the array after a
 0.9 V step at ss_cold, and the divider's 0.6 Mohm keeps VCM's source near 0.18 Mohm there, so
 neither is cut for power without its row.

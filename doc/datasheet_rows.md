@@ -4,14 +4,14 @@
 
 ## hopewell
 
-Figures from the clean-clone CI of commit 85f6336 (2026-12-25). Minimum and maximum are taken over the four corners, and over every
+Figures from the clean-clone CI of 38adcde on six cores (2026-12-25). Minimum and maximum are taken over the four corners, and over every
 value a bench prints for the row (both modes or both clock rates); typical is tt.
 
 | row | unit | minimum | typical | maximum | mismatch samples | source |
 |---|---|---|---|---|---|---|
-| channel_gain | dB | 39.72 | 39.72 | 39.72 |  | extracted LNA, schematic ADC |
-| channel_tone | dB | 50.03 | 50.03 | 52.05 |  | extracted LNA, schematic ADC |
-| power_emg | uW | 11.71 | 11.71 | 11.71 |  | extracted LNA, schematic ADC |
+| channel_gain | dB | 39.73 | 39.73 | 39.73 |  | extracted LNA, cdac and comparator, schematic driver and reference |
+| channel_tone | dB | 46.15 | 50.8 | 53.22 |  | extracted LNA, cdac and comparator, schematic driver and reference |
+| power_emg | uW | 11.77 | 11.77 | 11.77 |  | extracted LNA, cdac and comparator, schematic driver and reference |
 | gain_ecg | dB | 39.94 | 39.94 | 39.96 |  | extracted LNA |
 | gain_emg | dB | 39.96 | 39.96 | 39.97 |  | extracted LNA |
 | band_high_ecg | Hz | 316.6 | 396.6 | 505.9 |  | extracted LNA |
@@ -22,50 +22,61 @@ value a bench prints for the row (both modes or both clock rates); typical is tt
 | noise_ecg_stretch | uVrms | 2.923 | 2.923 | 3.451 |  | extracted LNA |
 | supply_rejection | dB | 77.78 | 78.55 to 81.23 | 81.64 |  | extracted LNA, schematic driver |
 | supply_rejection_stretch | dB | 77.78 | 78.55 to 81.23 | 81.64 |  | extracted LNA, schematic driver |
-| adc_linearity | LSB | 0.6 | 0.6 | 1 |  | schematic |
-| adc_linearity_mismatch | LSB |  |  |  | 0.5333 to 1.133 | schematic |
-| adc_offset | LSB | -8.5 | -5 | -3.5 |  | schematic |
-| adc_gain_error | LSB | -19.56 | -19.56 | -17.33 |  | schematic |
+| adc_linearity | LSB | 0.8 | 1.067 | 1.533 |  | extracted cdac and comparator, schematic driver and reference |
+| adc_linearity_mismatch | LSB |  |  |  | 0.6667 to 1.067 | extracted cdac and comparator, schematic driver and reference |
+| adc_offset | LSB | -5.5 | -4 | -3 |  | extracted cdac and comparator, schematic driver and reference |
+| adc_gain_error | LSB | -19.56 | -19.56 | -18.44 |  | extracted cdac and comparator, schematic driver and reference |
 | lna_stability | deg | 89.8 | 89.85 to 89.95 | 90.08 |  | extracted LNA |
 | driver_stability | deg | 74.09 | 75.66 to 86.65 | 87.36 |  | schematic |
 | reference_startup | us | 24.81 | 28.09 to 204.2 | 205.8 |  | schematic |
-| sndr_model | dB |  |  |  | 57.61 to 59.91 | model, block runs on the extracted LNA and the schematic ADC |
-| model_gain | dB | 39.72 | 39.72 | 39.72 |  | model, block runs on the extracted LNA and the schematic ADC |
+| sndr_model | dB |  |  |  | 57.65 to 59.83 | model, block runs on the extracted LNA, cdac and comparator and the schematic driver |
+| model_gain | dB | 39.73 | 39.73 | 39.73 |  | model, block runs on the extracted LNA, cdac and comparator and the schematic driver |
 | logic_bench |  | 0 | 0 | 0 |  | model and RTL in Icarus |
 | logic_reset |  | 0 | 0 | 0 |  | model and RTL in Icarus |
 | flow_violations |  | 0 | 0 | 0 |  | routed sar_ctrl |
 | flow_setup_slack | ns | 1950 | 1950 | 1950 |  | routed sar_ctrl |
 | flow_hold_slack | ns | 0.1223 | 0.1223 | 0.1223 |  | routed sar_ctrl |
 | lna_out_coupling | fF | 0.3309 | 0.3309 | 0.3309 |  | extracted LNA |
-| adc_first_conversion | LSB | 0 | 0 | 1 |  | schematic |
-| adc_linearity_margin | LSB | 0.6 | 0.6 | 1 |  | schematic |
-| adc_linearity_emg | LSB | 0.6 | 0.6 | 1 |  | schematic |
-| comparator_noise | mV | 0.07632 | 0.1357 | 0.2191 |  | schematic, estimate from .noise |
+| adc_first_conversion | LSB | 0 | 0 | 2 |  | extracted cdac and comparator, schematic driver and reference |
+| adc_linearity_margin | LSB | 0.8 | 1.067 | 1.533 |  | extracted cdac and comparator, schematic driver and reference |
+| adc_linearity_emg | LSB | 1 | 1.067 | 1.533 |  | extracted cdac and comparator, schematic driver and reference |
+| cdac_carry | LSB | 0.01872 | 0.02302 | 0.02766 |  | extracted cdac |
+| comparator_offset_drawn | mV | 0.394 | 0.4692 | 0.9204 |  | extracted comparator |
+| comparator_noise | mV | 0.07228 | 0.1276 | 0.2001 |  | extracted comparator, estimate from .noise |
 | lna_cmrr | dB | 86.09 | 87.5 | 88.16 |  | extracted LNA, schematic driver |
 | lna_cmrr_mismatch | dB |  |  |  | 85.55 to 88.16 | extracted LNA, schematic driver |
 | settle_time | ms | 0.15 | 0.19 to 1.21 | 1.22 |  | extracted LNA |
 | settle_release_offset | mV | 0.1611 | 0.2819 to 0.7689 | 0.9504 |  | extracted LNA |
 | settle_stability | deg | 77.72 | 79.01 | 82.13 |  | extracted LNA |
-| model_static | LSB |  |  |  | 0.1105 to 0.1828 | model, block runs on the extracted LNA and the schematic ADC |
+| model_static | LSB |  |  |  | 0.1107 to 0.1897 | model, block runs on the extracted LNA, cdac and comparator and the schematic driver |
 
 ## lna
 
-Figures from the clean-clone CI of commit 85f6336 (2026-12-25). Minimum and maximum are taken over the four corners, and over every
+Figures from the clean-clone CI of 38adcde on six cores (2026-12-25). Minimum and maximum are taken over the four corners, and over every
 value a bench prints for the row (both modes or both clock rates); typical is tt.
 
 | row | unit | minimum | typical | maximum | mismatch samples | source |
 |---|---|---|---|---|---|---|
 | lna_gain_emg | dB | 39.96 | 39.96 | 39.97 |  | extracted LNA |
 
+## adc
+
+Figures from the clean-clone CI of 38adcde on six cores (2026-12-25). Minimum and maximum are taken over the four corners, and over every
+value a bench prints for the row (both modes or both clock rates); typical is tt.
+
+| row | unit | minimum | typical | maximum | mismatch samples | source |
+|---|---|---|---|---|---|---|
+| adc_linearity_drawn | LSB | 1.067 | 1.067 | 1.067 |  | extracted cdac and comparator, schematic driver and reference |
+
 ## Power in EMG mode
 
-EMG power from the channel bench of the clean-clone CI of commit 85f6336 (2026-12-25), in uW. The power row is judged at tt alone;
+EMG power from the channel bench of the clean-clone CI of 38adcde on six cores (2026-12-25), in uW. The power row is judged at tt alone;
 the other corners are given for the record. The controller's share is OpenSTA's on the routed
 netlist with the activity of the same run.
 
 | corner | VDD | VREF | controller | total |
 |---|---|---|---|---|
-| tt | 8.759 | 2.451 | 0.502 | 11.71 |
-| ss_cold | 6.186 | 2.267 | 0.477 | 8.93 |
-| ss_hot | 7.643 | 2.188 | 1.84 | 11.67 |
-| ff_hot | 12.94 | 2.702 | 3.33 | 18.97 |
+| tt | 8.786 | 2.477 | 0.505 | 11.77 |
+| ss_cold | 6.206 | 2.292 | 0.386 | 8.884 |
+| ss_hot | 7.664 | 2.213 | 1.83 | 11.71 |
+| ff_hot | 12.97 | 2.727 | 3.33 | 19.02 |
