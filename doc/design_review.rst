@@ -250,7 +250,10 @@ says so.
        because a SAR cycle on this machine cost 1.45 s in adc_dc and 3.9 s in the channel with
        eight runs sharing it (0.74 and 1.9 s with two), against 0.6 and 1.8 s in the CI of
        202b48b (185 CPU-minutes); that figure stands in signoff/pending (ci_cpu_budget,
-       doc/failures/channel-bench-run-time.rst).
+       doc/failures/channel-bench-run-time.rst). With the cdac and the comparator extracted, the
+       clean-clone CI of fa691de took 69.3 minutes and 488 CPU-minutes on eight cores (2.27 s a
+       cycle in adc_dc, 5.3 s in the channel); the two-core time was not measured for it, and
+       both halves stay pending.
    * - DR23
      - Bit lines on met2 under the array pass beneath the met4 top-plate straps in the gaps
        between plates, which puts 0.7 to 1.5 LSB on the carry of bit 5.

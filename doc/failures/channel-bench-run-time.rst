@@ -186,3 +186,9 @@ commit ran on the other two. From the run folders' file times adc_dc took 1601 s
 the CI of 85f6336), the channel 2253 s a corner (1377 s), the model 74 s a run and the converter's
 own adc_dc in signoff/adc.toml 2025 s. The two-core CI was stopped after 56 minutes, in which its
 first two channel corners had taken about 48 minutes each, so it gave no usable time.
+
+The clean-clone CI of fa691de then ran alone on all eight cores: 69.3 minutes of wall time and
+488 CPU-minutes, with adc_dc at 1487 s a run (2.27 s a cycle) and the channel at 1858 s a
+corner (5.3 s a cycle), against 1.45 and 3.9 s a cycle on the schematics in the CI of 85f6336.
+The budget of 160 CPU-minutes is further out than before, and the two-core time was not
+measured for this commit; both stay in signoff/pending.

@@ -25,7 +25,9 @@ eight cores of this machine (`taskset -c 2-7` around `.ci/run`, with an empty HO
 beside the clone). It ran `signoff run` on signoff/lna.toml (SIGNOFF PASS), signoff/adc.toml
 (SIGNOFF PASS) and signoff/hopewell.toml, where 33 of 36 rows were met; the three missed rows are
 now listed in signoff/pending. The next commit, fa691de, adds only those pending rows and a
-failure note, and ran through the clean-clone CI whose times are given below. The LNA, the cdac
+failure note; its clean-clone CI on all eight cores gave the same value in every row, SIGNOFF
+PASS for signoff/lna.toml and signoff/adc.toml and SIGNOFF OPEN for signoff/hopewell.toml with
+only the pending rows open, and its times are given below. The LNA, the cdac
 and the comparator are simulated from their drawn layouts, extracted with capacitance only; the
 driver and the reference are schematics, and the channel keeps its wire estimates between
 blocks. The worst corner is the one nearest the limit. doc/datasheet.md and
@@ -117,25 +119,22 @@ ss_cold f_L of 0.079 Hz is therefore an upper bound (doc/failures/lna-operating-
 
 ### CI time
 
-The clean-clone CI of 85f6336 took 49.9 minutes of wall time and 340 CPU-minutes (user and
-system) on the eight cores of this machine, against a budget of 160. From the run folders' file
-times: adc_dc 190 CPU-minutes for its twelve runs of 656 cycles (950 s a run), the channel 92 for
-its four corners of 353 cycles (1377 s a corner), the model 17, lna_settle 9, the faults 7,
-lna_cmrr 6, lna_ac 4, lna_stb 3, the flow 3, signoff/lna.toml 3 and psrr 2. adc_dc now runs
-656 cycles a run in place of 800 and the channel 353 a corner in place of 688, and lna_stb,
-lna_cmrr and psrr no longer step gmin. But this machine ran a SAR cycle in 1.45 s in adc_dc and
-3.9 s in the channel with eight runs sharing it, where the clean-clone CI of 202b48b measured 0.6
-and 1.8 s on the machine of that day (185 CPU-minutes in all), so the eight-core budget is not
-met here and stands in signoff/pending.
+The clean-clone CI of fa691de took 69.3 minutes of wall time and 488 CPU-minutes (user and
+system) on the eight cores of this machine, against a budget of 160, and ended with rc 0:
+SIGNOFF PASS for signoff/lna.toml and signoff/adc.toml, SIGNOFF OPEN for signoff/hopewell.toml
+with only the pending rows open, and every value in values.csv as in the run of 38adcde. From
+the run folders' file times: adc_dc 297 CPU-minutes for its twelve runs of 656 cycles (1487 s a
+run, 2.27 s a cycle), the channel 124 for its four corners of 353 cycles (1858 s a corner, 5.3 s
+a cycle), signoff/adc.toml's own adc_dc 25, the model 17, lna_settle 11, lna_cmrr 7, lna_ac 4,
+the flow 4, lna_stb 4, signoff/lna.toml 3 and psrr 3. On the schematics (CI of 85f6336) a cycle
+cost 1.45 s in adc_dc and 3.9 s in the channel. Short runs of the adc_dc deck put part of the
+rise on the extracted cdac's parasitic capacitors (failure note "Channel bench run time",
+section "The extracted converter").
 
-The clean-clone CI of the same commit on two cores of this machine (`taskset -c 0,1` around
-`.ci/run`, so signoff ran two jobs at a time) took 95.1 minutes of wall time, inside the 100 of
-the budget and the 120 a 2-core machine has, and 184 CPU-minutes, with every value the same as
-on eight cores: adc_dc 96.5 CPU-minutes (483 s a run, 0.74 s a cycle), the channel 44.8 (672 s a
-corner, 1.9 s a cycle), the faults 11.7, the model 11.0, lna_settle 8.5, lna_cmrr 3.3,
-signoff/lna.toml 3.0, the flow 2.6, lna_ac 2.4, lna_stb 2.0 and psrr 1.0. With two runs at a time
-each run took about half the CPU time it took with eight, so on this machine the two-core time is
-met and the eight-core CPU-minutes are not. The attempts are in doc/failures/channel-bench-run-time.rst.
+The two-core time was not measured for this commit. A two-core CI of 38adcde
+(`taskset -c 0,1`), run beside the six-core one, was stopped after 56 minutes, in which its
+first two channel corners had taken about 48 minutes each. On the schematics the CI of 85f6336
+took 95.1 minutes on two cores. Both halves of the budget stand in signoff/pending.
 
 ## Blocks
 
@@ -210,9 +209,9 @@ The project needs `signoff`, the sign-off command installed on the design machin
 ngspice 45 with d_cosim, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts in
 $FLOW_HOME, OpenSTA, Magic, Netgen, KLayout and the sky130A kit under $PDK_ROOT.
 Only a run whose last line is SIGNOFF PASS is signed off. A run in which only rows listed in
-signoff/pending fail ends in SIGNOFF OPEN. The list's present entry (the CI budget) is not a
-check of signoff/lna.toml, signoff/adc.toml or signoff/hopewell.toml, so all three end in
-SIGNOFF PASS.
+signoff/pending fail ends in SIGNOFF OPEN. The list now holds the CI budget, which no
+configuration checks, and three rows of signoff/hopewell.toml, so signoff/lna.toml and
+signoff/adc.toml end in SIGNOFF PASS and signoff/hopewell.toml in SIGNOFF OPEN.
 
 Two commands do all the set-up they need:
 
