@@ -58,9 +58,7 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl
 
 # The drawn cells as PNGs for the README, from the GDS the build makes.
 plots: layout
-	$(PYTHON_EXE) layout/plot.py build/layout/lna.gds doc/lna_layout.png
-	$(PYTHON_EXE) layout/plot.py build/layout/cdac.gds doc/cdac_layout.png
-	$(PYTHON_EXE) layout/plot.py build/layout/comparator.gds doc/comparator_layout.png
+	for cell in $(DRAWN); do $(PYTHON_EXE) layout/plot.py build/layout/$$cell.gds doc/$${cell}_layout.png || exit 1; done
 
 # MEASUREMENT CODE
 test:

@@ -481,11 +481,12 @@ capacitor_array
 # The twelve bottom-plate switches in bus order from the west, then the phase logic. Each BOT
 # stub rises on metal 3 to its bus; STOP runs east under the buses and up the axis.
 set switch_pitch 9.0
+proc switch_x {net} {global bus_nets switch_pitch; return [expr {[lsearch $bus_nets $net] * $switch_pitch}]}
 set row_y0 [expr {[bus_y BOTLO] - 2.2 - $cdac_row_height}]
 set row_top [expr {$row_y0 + $cdac_row_height}]
 set stop_y [expr {$row_top + 1.0}]
 foreach net $bus_nets {
-    set x [expr {[lsearch $bus_nets $net] * $switch_pitch}]
+    set x [switch_x $net]
     place cdac_switch $x $row_y0 {draw_cdac_switch}
     set stub_x [expr {$x + 5.8}]
     rect m3 [expr {$stub_x - 0.3}] $row_top [expr {$stub_x + 0.3}] [expr {[bus_y $net] + 0.2}]
@@ -503,8 +504,8 @@ foreach net $bus_nets {
 
 # The range switches' bit inputs are tied: BOTHI's to VDD, BOTLO's to VSS.
 proc bit_stub {net y} {
-    global switch_pitch bus_nets row_y0
-    set x [expr {[lsearch $bus_nets $net] * $switch_pitch + 0.75}]
+    global row_y0
+    set x [expr {[switch_x $net] + 0.75}]
     rect m3 [expr {$x - 0.3}] [expr {$row_y0 + 4.9}] [expr {$x + 0.3}] [expr {$row_y0 + $y + 0.2}]
     via via2 $x [expr {$row_y0 + $y}]
 }
@@ -553,7 +554,7 @@ proc port {net layer x y} {
 foreach net {VDD VREF IN} {port $net m2 0.3 [expr {$row_y0 + [row_y $net]}]}
 port VSS m2 [expr {$tie_x - 0.2}] $tie_y
 for {set bit 9} {$bit >= 0} {incr bit -1} {
-    port B$bit m3 [expr {[lsearch $bus_nets BOT$bit] * $switch_pitch + 0.75}] [expr {$row_y0 + 0.3}]
+    port B$bit m3 [expr {[switch_x BOT$bit] + 0.75}] [expr {$row_y0 + 0.3}]
 }
 port SAMPLE_TOP m3 [expr {$phases_x + 0.95}] [expr {$row_y0 + 0.3}]
 port SAMPLE_IN m3 [expr {$phases_x + 3.95}] [expr {$row_y0 + 0.3}]

@@ -1,36 +1,20 @@
 """Carry errors of the cdac's major bits from model_cdac's shares, and each bit line's extracted coupling."""
 
 import os
-import re
 import sys
 from pathlib import Path
 
 from .coupling_post import MIM, extracted, value_of
-from .figures import FIGURE_LINE, MeasureError, print_figure, to_number
+from .figures import MeasureError, print_figure
+from .model_bench import BLOCK_RUNS, TOP_UNITS, read_block_log
 
-TOP_UNITS = 1228
 CARRY_BITS = (9, 8, 7, 6, 5)
 PLATES = [f"BOT{bit}" for bit in range(9, -1, -1)] + ["BOTHI", "BOTLO"]
-PARAMETER_LINE = re.compile(r"^parameter\s+(.*)$")
 
 
 def read_shares(text, where):
-    shares = {}
-    for line in text.splitlines():
-        match = PARAMETER_LINE.match(line)
-        if not match:
-            continue
-        figure = FIGURE_LINE.match(match.group(1))
-        if not figure:
-            raise MeasureError(f"{where}: unparsed line {line!r}")
-        if figure.group(1) in shares:
-            raise MeasureError(f"{where}: {figure.group(1)} printed twice")
-        shares[figure.group(1)] = to_number(figure.group(2), where)
-    needed = [f"share_b{bit}" for bit in range(10)] + ["share_sampled"]
-    missing = [name for name in needed if name not in shares]
-    if missing:
-        raise MeasureError(f"{where} has no {', '.join(missing)}")
-    return shares
+    deck, required, tagged = BLOCK_RUNS["cdac"]
+    return read_block_log(text, required, tagged, where)
 
 
 def carry_errors(shares):

@@ -81,6 +81,8 @@ def read_block_log(text, required, tagged, where):
                 continue
             line = match.group(1)
         match = FIGURE_LINE.match(line)
+        if tagged and not match:
+            raise MeasureError(f"{where}: unparsed line {line!r}")
         if not match or match.group(1) not in required:
             continue
         if tagged and match.group(1) in found:

@@ -13,6 +13,7 @@ def ideal_shares(unit=1e-3):
     shares = {f"share_b{bit}": (2 ** bit) * unit for bit in range(10)}
     shares["share_sampled"] = 1228 * unit
     shares["share_range_high"] = 102 * unit
+    shares["unit_f"] = 4.8e-15
     return shares
 
 

@@ -46,6 +46,7 @@ def test_untagged_figure_takes_the_last_line():
     "parameter gain_db = 39.9\nparameter fl_hz = nan\n",             # garbled value
     "parameter gain_db = 39.9\nparameter gain_db = 39.8\nparameter fl_hz = 1\n",
     "parameter gain_db = 39.9\nparameter fl_hz = 1\nError: no such vector out\n",
+    "parameter gain_db = 39.9\nparameter fl_hz = 1\nparameter fl_hz undecided\n",   # unparsed tag
 ])
 def test_bad_block_log_fails(text):
     with pytest.raises(MeasureError):
